@@ -1,0 +1,5 @@
+set case(garbled_header) "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: two\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t0\n 1\t1e-9\n\t1\n"
+set case(garbled_missing) "Title: x\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t0\n 1\t1e-9\n\t1\n"
+set case(garbled_text) "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t0\n 1\t1e-9\n\tvolts\n"
+set case(garbled_short) "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0\n\t0\n 1\t1e-9\n\t1\n"
+set case(garbled_noise) "\x00\x01\x02 not a raw file at all\n"
