@@ -1,3 +1,6 @@
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 TCLSH ?= tclsh
 CELLS := front_end delay_line tap_mux reset_driver amplifier bias
 NETLISTS := $(CELLS:%=build/design/%.spice)
@@ -12,3 +15,16 @@ build/design/%.spice: design/%.sch
 	$(TCLSH) scripts/netlist.tcl build/design $<
 
 -include $(wildcard mk/*.mk)
+
+.PHONY: check test signoff
+test:
+	@mkdir -p build/tests
+	$(TCLSH) tests/all.tcl | tee build/tests/summary
+
+signoff: all
+	signoff run signoff/isslume.toml
+
+check: all test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+	@tail -n 1 build/tests/summary

@@ -4,6 +4,7 @@
 set outdir [lindex $argv 0]
 file mkdir $outdir
 file mkdir [file join $env(HOME) .xschem]
+set env(PDK) ihp-sg13g2
 set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech xschem xschemrc]
 
 foreach schematic [lrange $argv 1 end] {

@@ -1,0 +1,41 @@
+* bench surroundings of the whole channel
+* expects .param light_on, dark_until, fluor_peak; drives nets vdda vddd vrst vref vcm iref pd out adc
+
+* supplies
+vdda_src vdda 0 {vdd}
+vddd_src vddd 0 {vddd}
+
+* reference rails through their source impedance
+vrst_src vrst_source 0 0.3
+rrst vrst_source vrst 5
+vref_src vref_source 0 0.3
+rref vref_source vref 200
+vcm_src vcm_source 0 0.6
+rcm vcm_source vcm 200
+
+* IREF from VDDA through a PMOS mirror, so it has real compliance
+vref_supply vdda_bench 0 {vdd}
+iref_ideal iref_gate 0 10u
+xiref_diode iref_gate iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
+xiref_out iref iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
+
+* laser driver: 1 ns behind LASER, 100 ps edges
+alaser_in [seq_laser] [laser_digital] laser_sense
+.model laser_sense adc_bridge in_low=0.4 in_high=0.8 rise_delay=1n fall_delay=1n
+alaser_out [laser_digital] [laser_drive] laser_edges
+.model laser_edges dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
+
+* fluorescence: first-order response of the dye to the light, 15 ns lifetime
+bfluor_source fluor_source 0 v=v(laser_drive)
+rfluor fluor_source fluor 15k
+cfluor fluor 0 1p
+
+* photodiode: photocurrent, 1 pF junction, 200 ohm series, pixel wiring
+bphoto pd_junction 0 i={1m * v(laser_drive) * v(laser_enable) + fluor_peak * v(fluor) * v(fluor_enable)}
+cjunction pd_junction 0 1p
+rseries pd_junction pd 200
+xpd_wire pd 0 cparasitic C=240f
+
+* ADC sampling switch and its 1 pF
+xadc_switch out seq_hold adc 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xadc_cap adc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1

@@ -1,0 +1,28 @@
+namespace eval held {}
+
+# OUT at each fall of HOLD, the ADC's sampling instant: a list of {time volts}.
+proc held::samples {raw hold out level} {
+    set times [rawfile::vector $raw time]
+    set holdValues [rawfile::vector $raw $hold]
+    set outValues [rawfile::vector $raw $out]
+    set result {}
+    foreach instant [measure::crossings $times $holdValues $level fall] {
+        lappend result [list $instant [measure::at $times $outValues $instant]]
+    }
+    return $result
+}
+
+# Run folder of a signoff bench, or the folder given on the command line.
+proc held::run_folder {argv} {
+    if {[llength $argv] > 0} {
+        return [lindex $argv 0]
+    }
+    if {[info exists ::env(SIGNOFF_DIR)]} {
+        return $::env(SIGNOFF_DIR)
+    }
+    error "no run folder: set SIGNOFF_DIR or name the folder"
+}
+
+proc held::figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}

@@ -1,0 +1,88 @@
+# Synthetic bench records for the post scripts: piecewise-constant waveforms
+# sampled on a coarse grid, with edges of 50 ps.
+
+namespace eval postcase {}
+
+# Appends a sampled record of named vectors built from edge lists. Each entry of
+# EDGES is name -> {initial {time level} ...}.
+proc postcase::record {stop step edges} {
+    set times {}
+    set columns [dict create]
+    dict for {name list} $edges {
+        dict set columns $name {}
+    }
+    set breakpoints {}
+    dict for {name list} $edges {
+        foreach edge [lrange $list 1 end] {
+            lappend breakpoints [lindex $edge 0] [expr {[lindex $edge 0] + 50e-12}]
+        }
+    }
+    for {set t 0.0} {$t <= $stop} {set t [expr {$t + $step}]} {
+        lappend breakpoints $t
+    }
+    set breakpoints [lsort -real -unique $breakpoints]
+    foreach t $breakpoints {
+        lappend times $t
+        dict for {name list} $edges {
+            set level [lindex $list 0]
+            set previous $level
+            foreach edge [lrange $list 1 end] {
+                lassign $edge at value
+                if {$t >= $at + 50e-12} {
+                    set level $value
+                    set previous $value
+                } elseif {$t > $at} {
+                    set level [expr {$previous + ($value - $previous) * ($t - $at) / 50e-12}]
+                    break
+                } else {
+                    break
+                }
+            }
+            dict lappend columns $name $level
+        }
+    }
+    return [list $times $columns]
+}
+
+# Gate-edge record: held output rises as 1 - exp(-skew / tau) past the laser edge.
+proc postcase::gate_edge {tau skews} {
+    set window 60e-9
+    set edges [dict create v(out) {0.3} v(seq_hold) {0} v(xdut.rst_g) {1.2} v(laser_drive) {0}]
+    set index 0
+    foreach skew $skews {
+        set start [expr {$index * $window}]
+        set laserFall [expr {$start + 26e-9}]
+        set held [expr {$skew > 0 ? 0.3 + 0.1 * (1 - exp(-$skew / $tau)) : 0.3}]
+        dict lappend edges v(laser_drive) [list [expr {$start + 6e-9}] 1] [list $laserFall 0]
+        dict lappend edges v(xdut.rst_g) [list [expr {$laserFall + $skew}] 0] [list [expr {$start + 48e-9}] 1.2]
+        dict lappend edges v(out) [list [expr {$start + 45e-9}] $held]
+        dict lappend edges v(seq_hold) [list [expr {$start + 46e-9}] 1.2] [list [expr {$start + 50e-9}] 0]
+        incr index
+    }
+    return [record [expr {$index * $window}] 1e-9 $edges]
+}
+
+# Held samples at given values, one a microsecond, HOLD falling at 0.6 us of each.
+proc postcase::held_series {values {releases {}}} {
+    set edges [dict create v(out) {0.3} v(seq_hold) {0} v(released) {0}]
+    set index 0
+    foreach value $values {
+        set start [expr {$index * 1e-6}]
+        dict lappend edges v(out) [list [expr {$start + 0.5e-6}] $value]
+        dict lappend edges v(seq_hold) [list [expr {$start + 0.5e-6}] 1.2] [list [expr {$start + 0.6e-6}] 0]
+        incr index
+    }
+    set level 0
+    foreach release $releases {
+        set level [expr {1.2 - $level}]
+        dict lappend edges v(released) [list $release $level]
+    }
+    return [record [expr {$index * 1e-6}] 20e-9 $edges]
+}
+
+proc postcase::write {path recordData} {
+    lassign $recordData times columns
+    set names [list time {*}[dict keys $columns]]
+    set data [list $times {*}[dict values $columns]]
+    rawwriter::write $path $names $data binary
+}

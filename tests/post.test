@@ -1,0 +1,129 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join $here .. scripts]
+source [file join $here cases rawwriter.tcl]
+source [file join $here cases post_cases.tcl]
+set scratch [makeDirectory post_scratch]
+
+proc run_post {script folder {environment {}}} {
+    set saved [array get ::env]
+    array set ::env $environment
+    set status [catch {exec tclsh [file join $::scripts $script] $folder 2>@1} output]
+    array unset ::env
+    array set ::env $saved
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {![regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        error "no $name in: $output"
+    }
+    return $value
+}
+
+proc fresh {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir $folder
+    return $folder
+}
+
+# gate edge
+
+test gate-edge-tau {a 310 ps edge comes back as 310 ps within 2 %} -body {
+    set folder [fresh gate]
+    set skews {}
+    for {set i 0} {$i < 40} {incr i} { lappend skews [expr {-1e-9 + $i * 90e-12}] }
+    postcase::write [file join $folder gate_edge_c1.raw] [postcase::gate_edge 310e-12 [concat 0 $skews]]
+    lassign [run_post gate_edge_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
+    expr {$status == 0 && abs([figure $output tau_ps] - 310) < 6.2}
+} -result 1
+
+test gate-edge-factor-two {a 620 ps edge is not read as 310 ps} -body {
+    set folder [fresh gate2]
+    set skews {}
+    for {set i 0} {$i < 50} {incr i} { lappend skews [expr {-1e-9 + $i * 90e-12}] }
+    postcase::write [file join $folder gate_edge_c1.raw] [postcase::gate_edge 620e-12 [concat 0 $skews]]
+    lassign [run_post gate_edge_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
+    expr {$status == 0 && abs([figure $output tau_ps] - 620) < 12.4}
+} -result 1
+
+test gate-edge-no-record {an empty run folder fails} -body {
+    lassign [run_post gate_edge_post.tcl [fresh gate_empty] {SIGNOFF_VDDD 1.2}] status output
+    list $status [string match *no\ gate_edge_c*.raw* $output]
+} -result {1 1}
+
+# channel
+
+test channel-lifetime {held samples of a 15 ns decay give 15 ns} -body {
+    set folder [fresh channel]
+    set dark 0.302
+    set early [expr {$dark + 0.2 * exp(-13.5 / 15.0)}]
+    set late [expr {$dark + 0.2 * exp(-29.5 / 15.0)}]
+    postcase::write [file join $folder channel.raw] [postcase::held_series [list $dark $early $late]]
+    lassign [run_post channel_post.tcl $folder] status output
+    list $status [format %.2f [figure $output tau_ns]] [expr {[figure $output lifetime_err_pct] < 0.1}]
+} -result {0 15.00 1}
+
+test channel-swapped {samples in the wrong order fail rather than give a lifetime} -body {
+    set folder [fresh channel_swapped]
+    set dark 0.302
+    set early [expr {$dark + 0.2 * exp(-13.5 / 15.0)}]
+    set late [expr {$dark + 0.2 * exp(-29.5 / 15.0)}]
+    postcase::write [file join $folder channel.raw] [postcase::held_series [list $dark $late $early]]
+    lindex [run_post channel_post.tcl $folder] 0
+} -result 1
+
+test channel-missing-sample {two samples instead of three fail} -body {
+    set folder [fresh channel_short]
+    postcase::write [file join $folder channel.raw] [postcase::held_series {0.30 0.40}]
+    lassign [run_post channel_post.tcl $folder] status output
+    list $status [string match {*expected 3 held samples*} $output]
+} -result {1 1}
+
+test channel-garbled {a garbled raw file fails} -body {
+    set folder [fresh channel_garbled]
+    set channel [open [file join $folder channel.raw] w]
+    puts $channel "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nBinary:\n123"
+    close $channel
+    lassign [run_post channel_post.tcl $folder] status output
+    list $status [string match {*truncated*} $output]
+} -result {1 1}
+
+# wake
+
+test wake-first-sample-good {release at 0.2 us, every sample settled: the first one counts} -body {
+    set folder [fresh wake]
+    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5 0.5 0.5} {0.2e-6}]
+    lassign [run_post wake_post.tcl $folder] status output
+    list $status [format %.2f [figure $output wake_us]]
+} -result {0 0.40}
+
+test wake-first-sample-off {a first sample 1 mV off pushes the wake time one window later} -body {
+    set folder [fresh wake_off]
+    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.501 0.5 0.5 0.5} {0.2e-6}]
+    lassign [run_post wake_post.tcl $folder] status output
+    list $status [format %.2f [figure $output wake_us]]
+} -result {0 1.40}
+
+test wake-worst-of-cases {the later of two cases is the figure, in either order} -body {
+    set results {}
+    foreach order {{a b} {b a}} {
+        set folder [fresh wake_order]
+        postcase::write [file join $folder wake_[lindex $order 0].raw] [postcase::held_series {0.5 0.5 0.5} {0.2e-6}]
+        postcase::write [file join $folder wake_[lindex $order 1].raw] [postcase::held_series {0.49 0.5 0.5} {0.2e-6}]
+        lappend results [format %.2f [figure [lindex [run_post wake_post.tcl $folder] 1] wake_us]]
+    }
+    set results
+} -result {1.40 1.40}
+
+test wake-too-few-samples {two samples after release are not enough to judge} -body {
+    set folder [fresh wake_short]
+    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5} {0.2e-6}]
+    lassign [run_post wake_post.tcl $folder] status output
+    list $status [string match {*needs 3 or more*} $output]
+} -result {1 1}
+
+removeDirectory post_scratch
