@@ -1,0 +1,56 @@
+held output offset in a dark window
+
+.param period=700n
+
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vddd}
+
+Iref ir 0 10u
+XMI1 ir ir vdda vdda sg13_lv_pmos w=8u l=4u
+XMI2 iref ir vdda vdda sg13_lv_pmos w=8u l=4u
+
+VCMS vcm_s 0 0.6
+RCM vcm_s vcm 200
+VREFS vref_s 0 0.3
+RREF vref_s vref 200
+VRSTS vrst_s 0 0.3
+RRST vrst_s vrst 5
+
+* window: dark reset, auto-zero, release, gate fall, hold instant at 620 ns
+VRG rst_g_d 0 pwl(0 {vddd} 310n {vddd} 310.05n 0 522n 0 522.05n {vddd} 700n {vddd}) r=0
+VIG iso_d 0 pwl(0 {vddd} 100n {vddd} 100.05n 0 310n 0 310.05n {vddd} 520n {vddd} 520.05n 0 699.95n 0 700n {vddd}) r=0
+VAZ az_d 0 pwl(0 {vddd} 300n {vddd} 300.05n 0 650n 0 650.05n {vddd} 700n {vddd}) r=0
+VPD pd_d 0 0
+XBRG rst_g rst_g_d vddd 0 sg13g2_buf_2
+XBIG iso_g iso_d vddd 0 sg13g2_buf_2
+XBAZ az az_d vddd 0 sg13g2_buf_2
+XBPD pwrdn pd_d vddd 0 sg13g2_buf_2
+
+* photodiode in the dark
+RPD pd pdj 200
+CPD pdj 0 1p
+CPIN pd 0 0.24p
+
+XFE pd int vrst rst_g iso_g 0 front_end
+XBIAS iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
+XAMP int out vcm vref az pwrdn vbn vbp vcasn vcasp vdda 0 amplifier
+
+XMS out vddd adc 0 sg13_lv_nmos w=4u l=0.13u
+XCADC adc 0 cap_cmim w=25.8u l=25.8u
+
+.control
+set num_threads=1
+save out vref int
+tran 1n 700n
+meas tran out_hold find v(out) at=620n
+meas tran vref_hold find v(vref) at=620n
+meas tran int_start find v(int) at=299n
+meas tran int_hold find v(int) at=620n
+let int_drop_mv = (int_start - int_hold)*1e3
+let pedestal_mv = (out_hold - vref_hold)*1e3
+let offset_mv = pedestal_mv/2
+echo "int_drop_mv = $&int_drop_mv"
+echo "pedestal_mv = $&pedestal_mv"
+echo "offset_mv = $&offset_mv"
+.endc
+.end
