@@ -28,3 +28,10 @@ check: all test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@tail -n 1 build/tests/summary
+
+.PHONY: typ
+SKEW ?= 12
+typ:
+	@$(TCLSH) scripts/typ.tcl -check '$(SKEW)'
+	@$(MAKE) --no-print-directory all
+	@$(TCLSH) scripts/typ.tcl '$(SKEW)'

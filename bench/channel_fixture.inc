@@ -1,5 +1,5 @@
 * bench surroundings of the whole channel
-* expects .param light_on, dark_until, fluor_peak; drives nets vdda vddd vrst vref vcm iref pd out adc
+* expects .param fluor_peak and the nets laser_enable and fluor_enable (0 or 1)
 
 * supplies
 vdda_src vdda 0 {vdd}

@@ -126,4 +126,20 @@ test wake-too-few-samples {two samples after release are not enough to judge} -b
     list $status [string match {*needs 3 or more*} $output]
 } -result {1 1}
 
+# typ
+
+test typ-referred {the lit sample less the dark one, halved, is the signal at INT} -body {
+    set folder [fresh typ]
+    postcase::write [file join $folder typ.raw] [postcase::held_series {0.302 0.502}]
+    lassign [run_post typ_post.tcl $folder] status output
+    list $status [format %.1f [figure $output held_int_mv]] [format %.1f [figure $output held_out_mv]]
+} -result {0 100.0 502.0}
+
+test typ-missing-window {one sample instead of two fails} -body {
+    set folder [fresh typ_short]
+    postcase::write [file join $folder typ.raw] [postcase::held_series {0.302}]
+    lassign [run_post typ_post.tcl $folder] status output
+    list $status [string match {*expected 2 held samples*} $output]
+} -result {1 1}
+
 removeDirectory post_scratch

@@ -1,0 +1,41 @@
+isslume whole channel: 15 ns fluorescence at COARSE 8 and 16 after a dark window
+
+* Windows follow the wake count that starts at RST_N release (20 ns). The first
+* window is dark at COARSE 8, the second lit at COARSE 8, the third lit at
+* COARSE 16. COARSE and the light change in the second half of a window, well
+* away from cycle 0 where the sequencer loads its registers.
+
+.param fluor_peak=250u
+.param seq_fine=0
+.param first_window=0.8232u
+
+.include $ROOT/design/isslume.spice
+.include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/sequencer.inc
+
+xdut pd out vrst vref vcm iref pwrdn
++ seq_rst seq_az seq_gate seq_iso seq_fine4 seq_fine3 seq_fine2 seq_fine1 seq_fine0
++ vdda vddd vss isslume
+vground vss 0 0
+
+* pins
+vrst_n seq_rst_n_source 0 pwl(0 0 20n 0 20.1n {vddd})
+rrst_n seq_rst_n_source seq_rst_n 100
+vpwrdn pwrdn_source 0 0
+rpwrdn pwrdn_source pwrdn 100
+rpwrdn_logic pwrdn seq_pwrdn 1
+vcoarse seq_coarse_code 0 pwl(0 8 {first_window + 1.7u} 8 {first_window + 1.7u + 1n} 16)
+vfine seq_fine_code 0 {seq_fine}
+
+* light: dark window, then two lit ones
+vlaser_enable laser_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7u + 1n} 1)
+vfluor_enable fluor_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7u + 1n} 1)
+
+.control
+set num_threads=1
+save v(out) v(seq_hold) v(seq_laser)
+tran 1n 3.5u
+write channel.raw v(out) v(seq_hold) v(seq_laser)
+.endc
+
+.end

@@ -1,0 +1,40 @@
+isslume whole channel at one coarse skew, a dark window and a lit one
+
+* Windows follow the wake count that starts at RST_N release (20 ns). Both
+* windows run at COARSE = skew, the first dark and the second lit.
+
+.param fluor_peak=250u
+.param skew=12
+.param seq_fine=0
+.param first_window=0.8232u
+
+.include $ROOT/design/isslume.spice
+.include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/sequencer.inc
+
+xdut pd out vrst vref vcm iref pwrdn
++ seq_rst seq_az seq_gate seq_iso seq_fine4 seq_fine3 seq_fine2 seq_fine1 seq_fine0
++ vdda vddd vss isslume
+vground vss 0 0
+
+* pins
+vrst_n seq_rst_n_source 0 pwl(0 0 20n 0 20.1n {vddd})
+rrst_n seq_rst_n_source seq_rst_n 100
+vpwrdn pwrdn_source 0 0
+rpwrdn pwrdn_source pwrdn 100
+rpwrdn_logic pwrdn seq_pwrdn 1
+vcoarse seq_coarse_code 0 {skew}
+vfine seq_fine_code 0 {seq_fine}
+
+* light: a dark window, then a lit one
+vlaser_enable laser_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7u + 1n} 1)
+vfluor_enable fluor_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7u + 1n} 1)
+
+.control
+set num_threads=1
+save v(out) v(seq_hold) v(seq_laser)
+tran 1n 2.8u
+write typ.raw v(out) v(seq_hold) v(seq_laser)
+.endc
+
+.end

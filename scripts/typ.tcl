@@ -1,0 +1,43 @@
+# usage: tclsh scripts/typ.tcl ?-check? SKEW
+
+set checkOnly [expr {[lindex $argv 0] eq "-check"}]
+if {$checkOnly} {
+    set argv [lrange $argv 1 end]
+}
+set skew [string trim [lindex $argv 0]]
+if {[llength $argv] != 1 || ![regexp {^[0-9]+$} $skew] || [scan $skew %d] > 127} {
+    puts stderr "typ: SKEW must be a whole number from 0 to 127 (COARSE, in 2 ns clock periods), got '[join $argv]'"
+    exit 2
+}
+set skew [scan $skew %d]
+if {$checkOnly} {
+    exit 0
+}
+
+if {[catch {exec signoff sim signoff/isslume.toml typ --corner typical --at skew=$skew 2>@1} output]} {
+    puts stderr "typ: the whole-channel run failed\n$output"
+    exit 1
+}
+
+# signoff sim prints the bench's figures as one line: "typ typical skew=12.0: a=1, b=2"
+if {![regexp -line {^typ typical[^:]*: (.*)$} $output -> figures]} {
+    puts stderr "typ: no figures in the run's output\n$output"
+    exit 1
+}
+set values [dict create]
+foreach pair [split $figures ,] {
+    if {[regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
+        dict set values $name $value
+    }
+}
+foreach name {dark_out_mv held_out_mv held_int_mv} {
+    if {![dict exists $values $name]} {
+        puts stderr "typ: the run printed no $name\n$output"
+        exit 1
+    }
+}
+
+puts "whole channel at typical, COARSE $skew, schematic"
+puts [format "held output at OUT       %8.2f mV" [dict get $values held_out_mv]]
+puts [format "dark output at OUT       %8.2f mV" [dict get $values dark_out_mv]]
+puts [format "held signal at INT       %8.2f mV  ((lit - dark) / 2)" [dict get $values held_int_mv]]
