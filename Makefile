@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/design/%.spice)
 
 .PHONY: all netlist
 
-all: netlist
+all: netlist rtl synth
 
 netlist: $(NETLISTS)
 
