@@ -50,11 +50,19 @@ if {[catch {
     set worst {}
     foreach path $files {
         set name [string range [file rootname [file tail $path]] 5 end]
+        set index 0
         foreach {wake firstError} [wake_times [rawfile::read $path] $tolerance] {
             lappend worst $wake
-            lappend report [list $name $wake $firstError]
+            lappend report [list ${name}_[incr index] $wake $firstError]
         }
     }
+
+    # a dark window after an overload, against the dark window that follows it
+    set samples [held::samples [rawfile::read [file join $folder overload.raw]] v(seq_hold) v(out) 0.6]
+    if {[llength $samples] != 3} {
+        error "overload.raw has [llength $samples] samples, expected 3 (overload, dark, dark)"
+    }
+    set residue [expr {[lindex $samples 1 1] - [lindex $samples 2 1]}]
 } message]} {
     puts stderr "wake_post: $message"
     exit 1
@@ -65,4 +73,5 @@ foreach entry $report {
     held::figure wake_${name}_us [expr {$wake * 1e6}]
     held::figure first_error_${name}_mv [expr {$firstError * 1e3}]
 }
+held::figure overload_residue_mv [expr {$residue * 1e3}]
 held::figure wake_us [expr {[measure::worst max $worst] * 1e6}]

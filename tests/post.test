@@ -30,6 +30,12 @@ proc fresh {name} {
     return $folder
 }
 
+proc fresh_wake {name} {
+    set folder [fresh $name]
+    postcase::write [file join $folder overload.raw] [postcase::held_series {0.9 0.3001 0.3}]
+    return $folder
+}
+
 # gate edge
 
 test gate-edge-tau {a 310 ps edge comes back as 310 ps within 2 %} -body {
@@ -95,14 +101,14 @@ test channel-garbled {a garbled raw file fails} -body {
 # wake
 
 test wake-first-sample-good {release at 0.2 us, every sample settled: the first one counts} -body {
-    set folder [fresh wake]
+    set folder [fresh_wake wake]
     postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5 0.5 0.5} {0.2e-6}]
     lassign [run_post wake_post.tcl $folder] status output
     list $status [format %.2f [figure $output wake_us]]
 } -result {0 0.40}
 
 test wake-first-sample-off {a first sample 1 mV off pushes the wake time one window later} -body {
-    set folder [fresh wake_off]
+    set folder [fresh_wake wake_off]
     postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.501 0.5 0.5 0.5} {0.2e-6}]
     lassign [run_post wake_post.tcl $folder] status output
     list $status [format %.2f [figure $output wake_us]]
@@ -111,7 +117,7 @@ test wake-first-sample-off {a first sample 1 mV off pushes the wake time one win
 test wake-worst-of-cases {the later of two cases is the figure, in either order} -body {
     set results {}
     foreach order {{a b} {b a}} {
-        set folder [fresh wake_order]
+        set folder [fresh_wake wake_order]
         postcase::write [file join $folder wake_[lindex $order 0].raw] [postcase::held_series {0.5 0.5 0.5} {0.2e-6}]
         postcase::write [file join $folder wake_[lindex $order 1].raw] [postcase::held_series {0.49 0.5 0.5} {0.2e-6}]
         lappend results [format %.2f [figure [lindex [run_post wake_post.tcl $folder] 1] wake_us]]
@@ -119,8 +125,22 @@ test wake-worst-of-cases {the later of two cases is the figure, in either order}
     set results
 } -result {1.40 1.40}
 
+test wake-overload-residue {the dark sample after an overload is compared with the next dark one} -body {
+    set folder [fresh_wake wake_overload]
+    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5 0.5} {0.2e-6}]
+    lassign [run_post wake_post.tcl $folder] status output
+    list $status [format %.2f [figure $output overload_residue_mv]]
+} -result {0 0.10}
+
+test wake-overload-missing {a run without its overload record fails} -body {
+    set folder [fresh wake_no_overload]
+    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5 0.5} {0.2e-6}]
+    lassign [run_post wake_post.tcl $folder] status output
+    list $status [string match {*overload.raw*} $output]
+} -result {1 1}
+
 test wake-too-few-samples {two samples after release are not enough to judge} -body {
-    set folder [fresh wake_short]
+    set folder [fresh_wake wake_short]
     postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5} {0.2e-6}]
     lassign [run_post wake_post.tcl $folder] status output
     list $status [string match {*needs 3 or more*} $output]
