@@ -39,3 +39,7 @@ xpd_wire pd 0 cparasitic C=240f
 * ADC sampling switch and its 1 pF
 xadc_switch out seq_hold adc 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xadc_cap adc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+* operating point: the sequencer's outputs start low, which leaves these nodes
+* of the macro (instance xdut) with no DC path until the switches are parked
+.nodeset v(xdut.int)=0.3 v(xdut.xamp.sum)=0.6 v(xdut.xamp.plate)=0.3 v(out)=0.3 v(pd)=0.3

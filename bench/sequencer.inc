@@ -40,7 +40,7 @@ aseq_logic [seq_clk seq_rst_n_d seq_pwrdn_d seq_coarse6_d seq_coarse5_d seq_coar
 + seq_fine_in2_d seq_fine_in1_d seq_fine_in0_d]
 + [seq_laser_d seq_rst_d seq_az_d seq_gate_d seq_iso_d seq_hold_d seq_fine4_d seq_fine3_d
 + seq_fine2_d seq_fine1_d seq_fine0_d seq_ready_d] seq_logic
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
+.model seq_logic d_cosim simulation="$ROOT/build/rtl/sequencer_cosim.so"
 + delay=20p
 
 * outputs to the analog domain

@@ -66,3 +66,38 @@ voltage of INT in amplify carries the OTA's noise through Cs. The bench now
 probes the charge-weighted photodiode voltage and the split of charge across
 the isolate switch, and weights both OTA phases by 2 sin^2(pi f dt), so the
 OTA's flicker noise cancels as auto-zero makes it.
+
+INT reset left a memory of the previous window
+-----------------------------------------------
+
+In the first whole-channel run the lifetime came out 6.6 % short (14.0 ns for
+15 ns). INT was reset through the isolate and reset switches while the
+amplifier was still in amplify, so OUT had to slew 300 mV back towards VREF
+during the 48 ns reset. The summing node was still 34 mV above VCM when ISO
+fell, and as it settled afterwards it pulled the floating INT 27 mV below
+VRST. At the next release that error was shared onto PD, so each lit window
+carried about 8 mV at OUT from the window before, while the dark window,
+which follows the wake count, did not. AZ now rises at 301 + C, one cycle
+after the ADC samples and before ISO rises, so INT is reset with the
+amplifier in unity feedback, as the wake count already did.
+
+Operating point lost behind parked switches
+-------------------------------------------
+
+The d_cosim outputs start at logic 0, so at the operating point RST, ISO and
+AZ were all low and INT, PD and the summing node had no DC path. Gmin and
+source stepping both failed and ngspice fell back on a transient operating
+point that took 90 s. The whole-channel decks set nodesets on those nodes,
+and the operating point now takes about 7 s.
+
+Icarus co-simulation voided the whole-channel runs
+--------------------------------------------------
+
+With the sequencer compiled for Icarus, every timestep that ngspice rejected
+after the logic had advanced made the Icarus shim print an error ("time
+reversal"), which voids the run. The logic's outputs were correct, since a
+rejected step never spans two clock edges at a 1 ns step limit. The
+whole-channel decks load a Verilator build of the same RTL instead, whose shim
+keeps no time of its own. Verilator needs --x-initial-edge, because without it
+the registers whose asynchronous reset is held low from time zero are never
+reset, and the prescaler started two cycles off.

@@ -7,8 +7,23 @@ SEQ_RTL := rtl/sequencer.sv
 
 .PHONY: rtl synth seq seq-power
 
-# d_cosim image
-rtl: build/rtl/sequencer_cosim.vvp
+# d_cosim images
+# Whole-channel decks load the Verilator build. The Icarus shim reports a
+# 'time reversal' error each time ngspice rejects a timestep after the logic
+# has run, which voids the run; Verilator's shim keeps no time of its own.
+# --x-initial-edge gives the async resets the X-to-0 edge that an
+# event-driven simulator sees at start-up.
+rtl: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_cosim.so
+
+build/rtl/sequencer_cosim.so: $(SEQ_RTL) rtl/sequencer_cosim.sv
+	@rm -rf build/rtl/verilator
+	@mkdir -p build/rtl/verilator
+	cp rtl/sequencer_cosim.sv build/rtl/verilator/sequencer_cosim.v
+	cd build/rtl/verilator && ngspice -- vlnggen --x-initial-edge --top-module sequencer_cosim \
+		$(abspath $(SEQ_RTL)) sequencer_cosim.v < /dev/null > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	@test -f build/rtl/verilator/sequencer_cosim.so || { cat build/rtl/verilator/vlnggen.log; exit 1; }
+	cp build/rtl/verilator/sequencer_cosim.so $@
 
 build/rtl/sequencer_cosim.vvp: $(SEQ_RTL) rtl/sequencer_cosim.sv
 	@mkdir -p $(@D)

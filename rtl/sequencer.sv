@@ -52,7 +52,7 @@ module sequencer (
             return {n >= 9'd400, 1'b1, n >= 9'd200, 1'b0, n < 9'd300, 1'b0};
         return {n < 9'd150 || n >= 9'd500,
                 n < c + 9'd148 || n >= c + 9'd248,
-                n < 9'd144 || n >= c + 9'd329,
+                n < 9'd144 || n >= c + 9'd301,
                 n >= c + 9'd147 && n < c + 9'd248,
                 n >= c + 9'd303 && n < c + 9'd327,
                 n >= c + 9'd250 && n < c + 9'd300};
@@ -170,7 +170,7 @@ module sequencer (
         fall_now[5] = phase == phase_before(9'd150);
         rise_now[4] = phase == phase_before(skew + 9'd248);
         fall_now[4] = phase == phase_before(skew + 9'd148);
-        rise_now[3] = phase == phase_before(READY ? skew + 9'd329 : 9'd200);
+        rise_now[3] = phase == phase_before(READY ? skew + 9'd301 : 9'd200);
         fall_now[3] = phase == phase_before(9'd144);
         rise_now[2] = phase == phase_before(skew + 9'd147);
         fall_now[2] = phase == phase_before(skew + 9'd248);

@@ -1,0 +1,136 @@
+Isslume datasheet
+=================
+
+Isslume is a time-gated photodiode readout channel for a fluorescence-assay
+biochip, built as a hard macro on IHP SG13G2 from 1.2 V sg13_lv devices. The
+photodiode is held in reset while the excitation laser is on. Integration
+starts at a programmable skew after the laser turns off, so the laser's own
+light is rejected and only the fluorescence decay is collected. An auto-zeroed
+switched-capacitor amplifier with a gain of 2 then drives the integrated
+charge onto the sampling capacitor of the chip's ADC.
+
+Operation
+---------
+
+A window lasts 500 cycles of the 500 MHz clock (1 us). Cycle numbers count
+from the rise of LASER, and C is the value of COARSE loaded at cycle 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cycle
+     - Event
+   * - 0
+     - COARSE and FINE are loaded. LASER rises. RST is high (PD in reset), ISO
+       is low (INT floats at VRST), AZ is high.
+   * - 144
+     - AZ falls. The OTA offset and the level of INT are stored against VREF.
+   * - 147 + C
+     - GATE rises. The isolate switch waits for the delayed reset.
+   * - 148 + C
+     - RST falls. After the insertion and fine delays the reset switch opens
+       and the isolate switch closes.
+   * - 150
+     - LASER falls. This is the skew reference.
+   * - 248 + C
+     - GATE falls (INT holds) and RST rises. The isolate switch opens before
+       the reset switch closes.
+   * - 250 + C to 300 + C
+     - HOLD is high. The ADC samples OUT on its falling edge.
+   * - 301 + C
+     - AZ rises for the next window, one cycle after the ADC has sampled.
+   * - 303 + C to 327 + C
+     - ISO is high and INT is reset in the dark through both switches, with
+       the amplifier in unity feedback.
+
+The skew from the laser edge to the opening of the gate is
+(C - 2) x 2 ns plus the insertion delay plus the fine delay of code FINE.
+COARSE runs from 0 to 127. With C of 0 or 1 the gate opens before the laser
+edge, so the macro can record its own edge response. OUT starts each window
+at VREF and rises by twice the fall of INT: a full-scale fall of 200 mV at INT
+(0.30 V to 0.10 V) gives 400 mV at OUT (0.30 V to 0.70 V).
+
+Power-down and wake
+-------------------
+
+PWRDN is asynchronous and active high. It parks RST and ISO high and every
+other output low, so PD and INT both sit at VRST, opens the IREF path and
+turns off every bias line. The sequencer stops its own clock once PWRDN is
+synchronised. The power-down current is specified with CLK stopped, because a
+running 500 MHz clock still costs the input buffer about 2 uA.
+
+After PWRDN is released, and after RST_N is released, the sequencer counts 400
+cycles before the first window. AZ rises at count 200, ISO falls at count 300
+and READY rises with the first LASER at count 400. The first sample is taken
+1.40 us plus 2C ns after the release. After the supplies ramp, RST_N must stay
+low until 5 us after the start of the ramp, so that the bias has settled before
+the wake count runs.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDDA
+     - supply
+     - 1.2 V analog supply (front end, amplifier, bias)
+   * - VDDD
+     - supply
+     - 1.2 V digital supply (sequencer, delay line, mux, reset driver)
+   * - VSS
+     - ground
+     - common ground
+   * - PD
+     - analog in
+     - photodiode cathode, reset to VRST
+   * - VRST
+     - analog in
+     - reset rail of PD and INT, 0.3 V. It carries the laser's photocurrent
+       (up to 1 mA) and must be driven from 10 ohm or less.
+   * - VREF
+     - analog in
+     - start level of OUT, 0.3 V, quiet, carries no photocurrent
+   * - VCM
+     - analog in
+     - amplifier input common mode, 0.6 V
+   * - IREF
+     - analog in
+     - 10 uA reference current, drawn from VDDA by the chip's reference
+   * - OUT
+     - analog out
+     - amplifier output, drives the ADC's 1 pF sampling capacitor
+   * - CLK
+     - in
+     - 500 MHz clock
+   * - RST_N
+     - in
+     - asynchronous reset of the sequencer, active low
+   * - PWRDN
+     - in
+     - power-down, active high, asynchronous
+   * - COARSE[6:0]
+     - in
+     - coarse skew in clock periods (2 ns)
+   * - FINE[4:0]
+     - in
+     - fine skew code
+   * - LASER
+     - out
+     - excitation gate, high while the laser is on
+   * - HOLD
+     - out
+     - output valid, the ADC samples OUT on its falling edge
+   * - READY
+     - out
+     - high once the channel has woken and windows run
+
+Characteristics
+---------------
+
+CHARACTERISTICS_TABLE
