@@ -9,6 +9,11 @@ isslume whole channel: 15 ns fluorescence at COARSE 8 and 16 after a dark window
 .param seq_fine=0
 .param first_window=0.8232u
 
+* The whole channel runs at reltol 1e-3: at 1e-4 the 32-stage delay line's
+* edges alone took 700 time points a window, which put the run over its
+* CPU budget. The held outputs moved by less than 0.1 mV between the two.
+.option reltol=1e-3
+
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
 .include $ROOT/bench/sequencer.inc
@@ -33,9 +38,9 @@ vfluor_enable fluor_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7
 
 .control
 set num_threads=1
-save v(out) v(seq_hold) v(seq_laser)
+save v(out) v(seq_hold)
 tran 1n 3.5u
-write channel.raw v(out) v(seq_hold) v(seq_laser)
+write channel.raw v(out) v(seq_hold)
 .endc
 
 .end

@@ -10,6 +10,11 @@ isslume wake-up: cold release, power-down during a full-scale integration, overl
 .param fluor_peak=330u
 .param overload=0
 
+* The whole channel runs at reltol 1e-3: at 1e-4 the 32-stage delay line's
+* edges alone took 700 time points a window, which put the run over its
+* CPU budget. The held outputs moved by less than 0.1 mV between the two.
+.option reltol=1e-3
+
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
 .include $ROOT/bench/sequencer.inc
