@@ -11,7 +11,7 @@ isslume whole channel: 15 ns fluorescence at COARSE 8 and 16 after a dark window
 
 * The whole channel runs at reltol 1e-3: at 1e-4 the 32-stage delay line's
 * edges alone took 700 time points a window, which put the run over its
-* CPU budget. The held outputs moved by less than 0.1 mV between the two.
+* CPU budget.
 .option reltol=1e-3
 
 .include $ROOT/design/isslume.spice

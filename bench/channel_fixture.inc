@@ -17,7 +17,8 @@ rcm vcm_source vcm 200
 vref_supply vdda_bench 0 {vdd}
 iref_ideal iref_gate 0 10u
 xiref_diode iref_gate iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
-xiref_out iref iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
+xiref_out iref_bench iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
+viref_meter iref_bench iref 0
 
 * laser driver: 1 ns behind LASER, 100 ps edges
 alaser_in [seq_laser] [laser_digital] laser_sense

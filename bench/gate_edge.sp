@@ -1,62 +1,58 @@
 isslume gate edge: skew stepped across a 100 ps laser fall
 
-* The sequencer is replaced by periodic sources so that one fine code fits a
-* 60 ns window. Each window keeps the order and spacing of the real one around
-* the laser edge: RST falls (C - 2) clock periods after LASER, GATE one period
-* earlier. AZ is high for the first window only, so the amplifier stays in
-* amplify and OUT follows INT from window to window.
+* The reset driver, front end, amplifier and bias are transistors. The driver's
+* input is the delayed reset as the tap mux's output stage delivers it (a
+* sg13g2_buf_2), because the fine delay only sets when the edge comes, and
+* sending it down the 32-stage line in every window would cost minutes.
+* Each 60 ns window keeps the real order around the laser edge: GATE rises,
+* the delayed reset falls at 25 ns, and the laser falls 100 ps earlier in
+* each window than in the one before, so the skew steps by 100 ps. AZ is high
+* in the first window only, so the amplifier stays in amplify and OUT follows
+* INT from window to window. The first window is not used.
 
-.include $ROOT/design/isslume.spice
-.include $ROOT/bench/channel_fixture.inc
+.option reltol=1e-3
 
-.param coarse=1
-.param window=60n
-.param release={25n + (coarse - 2) * 2n}
+.param window=60n release=25n step=100p
 .param fluor_peak=0
 
-xdut pd out vrst vref vcm iref pwrdn_pin
-+ seq_rst seq_az seq_gate seq_iso seq_fine4 seq_fine3 seq_fine2 seq_fine1 seq_fine0
-+ vdda vddd 0 isslume
+.include $ROOT/bench/channel_fixture.inc
 
-* sequencer stand-in
-vpwrdn pwrdn_pin 0 0
-vlaser laser_source 0 pulse(0 {vddd} 5n 50p 50p 20n {window})
+* macro blocks below the tap mux
+xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
+xdriver rst_delayed seq_gate seq_iso rst_g iso_g vb_drv vddd 0 reset_driver
+xfront pd int vrst rst_g iso_g 0 front_end
+xamp int out vcm vref seq_az pwrdn vbn vbp vcasn vcasp vdda 0 amplifier
+xw_rstg rst_g 0 cparasitic C=15f
+xw_isog iso_g 0 cparasitic C=10f
+xw_int int 0 cparasitic C=20f
+xw_out out 0 cparasitic C=40f
+
+* sequencer and tap mux stand-in
+vpwrdn pwrdn 0 0
 vrst rst_source 0 pulse({vddd} 0 {release} 50p 50p 20n {window})
-vgate gate_source 0 pulse(0 {vddd} {release - 2n} 50p 50p 22n {window})
+vgate gate_source 0 pulse(0 {vddd} {release - 1n} 50p 50p 21n {window})
 vhold hold_source 0 pulse(0 {vddd} {release + 21n} 50p 50p 3n {window})
 viso iso_source 0 pulse(0 {vddd} {release + 26n} 50p 50p 20n {window})
 vaz az_source 0 pwl(0 {vddd} {window - 20n} {vddd} {window - 20n + 50p} 0)
-vfine0 fine0_source 0 pulse(0 {vddd} {window + 1 * window} 50p 50p {window} {2 * window})
-vfine1 fine1_source 0 pulse(0 {vddd} {window + 2 * window} 50p 50p {2 * window} {4 * window})
-vfine2 fine2_source 0 pulse(0 {vddd} {window + 4 * window} 50p 50p {4 * window} {8 * window})
-vfine3 fine3_source 0 pulse(0 {vddd} {window + 8 * window} 50p 50p {8 * window} {16 * window})
-vfine4 fine4_source 0 pulse(0 {vddd} {window + 16 * window} 50p 50p {16 * window} {32 * window})
-vlaser_enable laser_enable 0 1
-vfluor_enable fluor_enable 0 0
-
-* output stages as the flow places them
-xbuf_laser seq_laser laser_source vddd 0 sg13g2_buf_2
-xbuf_rst seq_rst rst_source vddd 0 sg13g2_buf_2
+xbuf_rst rst_delayed rst_source vddd 0 sg13g2_buf_2
 xbuf_gate seq_gate gate_source vddd 0 sg13g2_buf_2
 xbuf_hold seq_hold hold_source vddd 0 sg13g2_buf_2
 xbuf_iso seq_iso iso_source vddd 0 sg13g2_buf_2
 xbuf_az seq_az az_source vddd 0 sg13g2_buf_2
-xbuf_fine0 seq_fine0 fine0_source vddd 0 sg13g2_buf_2
-xbuf_fine1 seq_fine1 fine1_source vddd 0 sg13g2_buf_2
-xbuf_fine2 seq_fine2 fine2_source vddd 0 sg13g2_buf_2
-xbuf_fine3 seq_fine3 fine3_source vddd 0 sg13g2_buf_2
-xbuf_fine4 seq_fine4 fine4_source vddd 0 sg13g2_buf_2
+
+* LASER: on from 5 ns, off 100 ps earlier in every window
+blaser seq_laser 0 v = {vddd} * ((time - floor(time / window) * window) > 5n)
++ * ((time - floor(time / window) * window) < release + 0.5n - floor(time / window) * step)
+vlaser_enable laser_enable 0 1
+vfluor_enable fluor_enable 0 0
+
+.nodeset v(int)=0.3 v(xamp.sum)=0.6 v(xamp.plate)=0.3 v(out)=0.3 v(pd)=0.3
 
 .control
 set num_threads=1
-save v(out) v(seq_hold) v(xdut.rst_g) v(laser_drive)
-foreach code 1 2
-  alterparam coarse=$code
-  reset
-  tran 100p 1.98u
-  write gate_edge_c{$code}.raw v(out) v(seq_hold) v(xdut.rst_g) v(laser_drive)
-  destroy all
-end
+save v(out) v(seq_hold) v(rst_g) v(laser_drive)
+tran 1n 1.86u
+write gate_edge_c1.raw v(out) v(seq_hold) v(rst_g) v(laser_drive)
 .endc
 
 .end

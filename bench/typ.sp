@@ -10,7 +10,7 @@ isslume whole channel at one coarse skew, a dark window and a lit one
 
 * The whole channel runs at reltol 1e-3: at 1e-4 the 32-stage delay line's
 * edges alone took 700 time points a window, which put the run over its
-* CPU budget. The held outputs moved by less than 0.1 mV between the two.
+* CPU budget.
 .option reltol=1e-3
 
 .include $ROOT/design/isslume.spice

@@ -7,7 +7,7 @@ foreach library {rawfile measure held} {
 # being the auto-zero one.
 proc held_against_skew {raw vddd} {
     set times [rawfile::vector $raw time]
-    set gates [measure::crossings $times [rawfile::vector $raw v(xdut.rst_g)] [expr {$vddd / 2}] fall]
+    set gates [measure::crossings $times [rawfile::vector $raw v(rst_g)] [expr {$vddd / 2}] fall]
     set lasers [measure::crossings $times [rawfile::vector $raw v(laser_drive)] 0.5 fall]
     set samples [held::samples $raw v(seq_hold) v(out) [expr {$vddd / 2}]]
     set count [llength $samples]

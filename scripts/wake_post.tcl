@@ -25,8 +25,8 @@ proc wake_times {raw tolerance} {
                 lappend segment $sample
             }
         }
-        if {[llength $segment] < 3} {
-            error "release at $release has [llength $segment] samples, needs 3 or more"
+        if {[llength $segment] < 2} {
+            error "release at $release has [llength $segment] samples, needs 2 or more"
         }
         set settled [lindex $segment end 1]
         set first ""

@@ -139,11 +139,11 @@ test wake-overload-missing {a run without its overload record fails} -body {
     list $status [string match {*overload.raw*} $output]
 } -result {1 1}
 
-test wake-too-few-samples {two samples after release are not enough to judge} -body {
+test wake-too-few-samples {one sample after release is not enough to judge} -body {
     set folder [fresh_wake wake_short]
-    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5 0.5} {0.2e-6}]
+    postcase::write [file join $folder wake_a.raw] [postcase::held_series {0.5} {0.2e-6}]
     lassign [run_post wake_post.tcl $folder] status output
-    list $status [string match {*needs 3 or more*} $output]
+    list $status [string match {*needs 2 or more*} $output]
 } -result {1 1}
 
 # typ

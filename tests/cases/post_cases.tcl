@@ -47,14 +47,14 @@ proc postcase::record {stop step edges} {
 # Gate-edge record: held output rises as 1 - exp(-skew / tau) past the laser edge.
 proc postcase::gate_edge {tau skews} {
     set window 60e-9
-    set edges [dict create v(out) {0.3} v(seq_hold) {0} v(xdut.rst_g) {1.2} v(laser_drive) {0}]
+    set edges [dict create v(out) {0.3} v(seq_hold) {0} v(rst_g) {1.2} v(laser_drive) {0}]
     set index 0
     foreach skew $skews {
         set start [expr {$index * $window}]
         set laserFall [expr {$start + 26e-9}]
         set held [expr {$skew > 0 ? 0.3 + 0.1 * (1 - exp(-$skew / $tau)) : 0.3}]
         dict lappend edges v(laser_drive) [list [expr {$start + 6e-9}] 1] [list $laserFall 0]
-        dict lappend edges v(xdut.rst_g) [list [expr {$laserFall + $skew}] 0] [list [expr {$start + 48e-9}] 1.2]
+        dict lappend edges v(rst_g) [list [expr {$laserFall + $skew}] 0] [list [expr {$start + 48e-9}] 1.2]
         dict lappend edges v(out) [list [expr {$start + 45e-9}] $held]
         dict lappend edges v(seq_hold) [list [expr {$start + 46e-9}] 1.2] [list [expr {$start + 50e-9}] 0]
         incr index

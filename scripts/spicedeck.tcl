@@ -1,0 +1,77 @@
+# Decks for command benches: signoff's header and cells, the kit's standard
+# cells, and the project's own files with $ROOT expanded, run by ngspice in
+# the bench's run folder.
+
+namespace eval spicedeck {}
+
+proc spicedeck::text {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path]
+    set content [read $channel]
+    close $channel
+    return $content
+}
+
+# The signoff environment a command bench needs.
+proc spicedeck::environment {} {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST PDK_ROOT} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set"
+        }
+    }
+}
+
+# Title, header, cells and standard cells, followed by BODY.
+proc spicedeck::compose {title body} {
+    set stdcells [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    if {![file readable $stdcells]} {
+        error "missing $stdcells"
+    }
+    set deck "$title\n"
+    append deck [text $::env(SIGNOFF_HEADER)] "\n"
+    append deck [text $::env(SIGNOFF_NETLIST)] "\n"
+    append deck ".include $stdcells\n"
+    append deck [string map [list {$ROOT} [pwd]] $body] "\n.end\n"
+    return $deck
+}
+
+# A project deck without its title line and .end, with $ROOT left for compose.
+proc spicedeck::body {path} {
+    set lines [split [text $path] \n]
+    set kept {}
+    foreach line [lrange $lines 1 end] {
+        if {[string trim $line] eq ".end"} {
+            break
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
+# Writes NAME.sp in the run folder and runs it; returns the log. Fails on a
+# non-zero exit and on any error line, as a deck bench would.
+proc spicedeck::run {name deck} {
+    set folder $::env(SIGNOFF_DIR)
+    set channel [open [file join $folder $name.sp] w]
+    puts $channel $deck
+    close $channel
+    file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
+        [file join $folder .spiceinit]
+    set saved [pwd]
+    cd $folder
+    set ::env(PDK) ihp-sg13g2
+    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
+    cd $saved
+    set log [text [file join $folder $name.log]]
+    if {$status} {
+        error "ngspice failed on $name.sp, see [file join $folder $name.log]"
+    }
+    foreach line [split $log \n] {
+        if {[regexp {^\s*Error} $line]} {
+            error "ngspice reported '$line' in [file join $folder $name.log]"
+        }
+    }
+    return $log
+}

@@ -1,0 +1,33 @@
+# Wake-up bench: bench/wake.sp in three ngspice processes, one a case, then
+# the wake post script on their records. Run by signoff as a command bench.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here spicedeck.tcl]
+
+proc fail {message} {
+    puts stderr "wake: $message"
+    exit 1
+}
+
+set cases {
+    cold     {cold=1 overload=0} 2.55u wake_cold.raw {v(out) v(seq_hold) v(released)}
+    pwrdn    {cold=0 overload=0} 3.85u wake_pwrdn.raw {v(out) v(seq_hold) v(released)}
+    overload {cold=0 overload=1} 3.5u overload.raw {v(out) v(seq_hold)}
+}
+
+if {[catch {
+    spicedeck::environment
+    set body [spicedeck::body bench/wake.sp]
+    if {![regexp -line {^\.param cold=1 overload=0$} $body]} {
+        error "bench/wake.sp has no line '.param cold=1 overload=0' to set per case"
+    }
+    foreach {name parameters stop record vectors} $cases {
+        set caseBody [regsub -line {^\.param cold=1 overload=0$} $body ".param $parameters"]
+        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\n.endc\n"
+        spicedeck::run wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
+    }
+    set output [exec tclsh [file join $here wake_post.tcl] $env(SIGNOFF_DIR) 2>@1]
+} message]} {
+    fail $message
+}
+puts $output
