@@ -11,7 +11,7 @@ all: netlist rtl synth
 
 netlist: $(NETLISTS)
 
-build/design/%.spice: design/%.sch
+build/design/%.spice: design/%.sch design/%.sym scripts/netlist.tcl
 	$(TCLSH) scripts/netlist.tcl build/design $<
 
 -include $(wildcard mk/*.mk)
