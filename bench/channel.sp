@@ -16,6 +16,7 @@ isslume whole channel: 15 ns fluorescence at COARSE 8 and 16 after a dark window
 
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 
 xdut pd out vrst vref vcm iref pwrdn

@@ -1,5 +1,6 @@
 * bench surroundings of the whole channel
-* expects .param fluor_peak and the nets laser_enable and fluor_enable (0 or 1)
+* expects .param fluor_peak, the nets laser_enable and fluor_enable (0 or 1)
+* and the laser's drive laser_drive (0 to 1), from bench/laser_driver.inc or the deck
 
 * supplies
 vdda_src vdda 0 {vdd}
@@ -19,12 +20,6 @@ iref_ideal iref_gate 0 10u
 xiref_diode iref_gate iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
 xiref_out iref_bench iref_gate vdda_bench vdda_bench sg13_lv_pmos w=4u l=2u ng=1 m=1
 viref_meter iref_bench iref 0
-
-* laser driver: 1 ns behind LASER, 100 ps edges
-alaser_in [seq_laser] [laser_digital] laser_sense
-.model laser_sense adc_bridge in_low=0.4 in_high=0.8 rise_delay=1n fall_delay=1n
-alaser_out [laser_digital] [laser_drive] laser_edges
-.model laser_edges dac_bridge out_low=0 out_high=1 t_rise=100p t_fall=100p
 
 * fluorescence: first-order response of the dye to the light, 15 ns lifetime
 bfluor_source fluor_source 0 v=v(laser_drive)

@@ -4,11 +4,11 @@ isslume gate edge: skew stepped across a 100 ps laser fall
 * input is the delayed reset as the tap mux's output stage delivers it (a
 * sg13g2_buf_2), because the fine delay only sets when the edge comes, and
 * sending it down the 32-stage line in every window would cost minutes.
-* Each 60 ns window keeps the real order around the laser edge: GATE rises,
-* the delayed reset falls at 25 ns, and the laser falls 100 ps earlier in
-* each window than in the one before, so the skew steps by 100 ps. AZ is high
-* in the first window only, so the amplifier stays in amplify and OUT follows
-* INT from window to window. The first window is not used.
+* Each 60 ns window keeps the real order around the laser edge: AZ falls,
+* GATE rises, the delayed reset falls at 25 ns, and the laser falls 100 ps
+* earlier in each window than in the one before, so the skew steps by 100 ps.
+* AZ rises again with ISO, as in the sequencer's window. The first window,
+* which starts from the operating point, is not used.
 
 .option reltol=1e-3
 
@@ -33,16 +33,19 @@ vrst rst_source 0 pulse({vddd} 0 {release} 50p 50p 20n {window})
 vgate gate_source 0 pulse(0 {vddd} {release - 1n} 50p 50p 21n {window})
 vhold hold_source 0 pulse(0 {vddd} {release + 21n} 50p 50p 3n {window})
 viso iso_source 0 pulse(0 {vddd} {release + 26n} 50p 50p 20n {window})
-vaz az_source 0 pwl(0 {vddd} {window - 20n} {vddd} {window - 20n + 50p} 0)
+vaz az_source 0 pulse({vddd} 0 {release - 10n} 50p 50p 36n {window})
 xbuf_rst rst_delayed rst_source vddd 0 sg13g2_buf_2
 xbuf_gate seq_gate gate_source vddd 0 sg13g2_buf_2
 xbuf_hold seq_hold hold_source vddd 0 sg13g2_buf_2
 xbuf_iso seq_iso iso_source vddd 0 sg13g2_buf_2
 xbuf_az seq_az az_source vddd 0 sg13g2_buf_2
 
-* LASER: on from 5 ns, off 100 ps earlier in every window
-blaser seq_laser 0 v = {vddd} * ((time - floor(time / window) * window) > 5n)
-+ * ((time - floor(time / window) * window) < release + 0.5n - floor(time / window) * step)
+* laser drive: on from 5 ns, off 100 ps earlier in every window, 100 ps edges.
+* It stands for the laser driver 1 ns behind LASER, which falls at 25.5 ns in
+* the first window.
+blaser laser_drive 0 v = min(1, max(0, (time - floor(time / window) * window - 6n) / 100p))
++ * min(1, max(0, (release + 1.5n - floor(time / window) * step
++ - (time - floor(time / window) * window)) / 100p))
 vlaser_enable laser_enable 0 1
 vfluor_enable fluor_enable 0 0
 

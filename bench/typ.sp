@@ -15,6 +15,7 @@ isslume whole channel at one coarse skew, a dark window and a lit one
 
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 
 xdut pd out vrst vref vcm iref pwrdn

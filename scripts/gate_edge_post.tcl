@@ -25,9 +25,19 @@ proc held_against_skew {raw vddd} {
     return $points
 }
 
-# Decay constant of the tail of d(held)/d(skew), from its peak down to 2 % of it.
+# Decay constant of the tail of d(held)/d(skew), from its peak down to 2 % of
+# it. Only skews past the held output's extreme count: before it the gate
+# opens while the laser is still on, which is not the edge's tail.
 proc edge_tau {points} {
     set points [lsort -real -index 0 $points]
+    set baseline [lindex $points end 1]
+    set extreme 0
+    foreach point $points index [lsearch -all $points *] {
+        if {abs([lindex $point 1] - $baseline) > abs([lindex $points $extreme 1] - $baseline)} {
+            set extreme $index
+        }
+    }
+    set points [lrange $points $extreme end]
     set skews {}
     set slopes {}
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {

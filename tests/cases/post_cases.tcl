@@ -44,8 +44,10 @@ proc postcase::record {stop step edges} {
     return [list $times $columns]
 }
 
-# Gate-edge record: held output rises as 1 - exp(-skew / tau) past the laser edge.
-proc postcase::gate_edge {tau skews} {
+# Gate-edge record: held output rises as 1 - exp(-skew / tau) past the laser
+# edge, and with EARLY it also moves before the edge, as when the gate opens
+# while the laser is on.
+proc postcase::gate_edge {tau skews {early 0}} {
     set window 60e-9
     set edges [dict create v(out) {0.3} v(seq_hold) {0} v(rst_g) {1.2} v(laser_drive) {0}]
     set index 0
@@ -53,6 +55,10 @@ proc postcase::gate_edge {tau skews} {
         set start [expr {$index * $window}]
         set laserFall [expr {$start + 26e-9}]
         set held [expr {$skew > 0 ? 0.3 + 0.1 * (1 - exp(-$skew / $tau)) : 0.3}]
+        # laser still on at release: the held output climbs towards the edge
+        if {$early && $skew < 0} {
+            set held [expr {0.3 + 0.02e9 * $skew}]
+        }
         dict lappend edges v(laser_drive) [list [expr {$start + 6e-9}] 1] [list $laserFall 0]
         dict lappend edges v(rst_g) [list [expr {$laserFall + $skew}] 0] [list [expr {$start + 48e-9}] 1.2]
         dict lappend edges v(out) [list [expr {$start + 45e-9}] $held]
