@@ -31,11 +31,12 @@ vground vss 0 0
 * pins
 vrst_n seq_rst_n_source 0 pwl(0 0 20n 0 20.1n {vddd})
 rrst_n seq_rst_n_source seq_rst_n 100
-vpwrdn pwrdn_source 0 pwl(0 {vddd * cold} 0.1u {vddd * cold} 0.1001u 0
-+ 1.2u 0 1.2001u {vddd * (1 - cold - overload)} 1.4u {vddd * (1 - cold - overload)} 1.4001u 0)
+vpwrdn pwrdn_source 0 pwl(0 {vddd} {0.1u * cold + 20n * (1 - cold)} {vddd}
++ {0.1u * cold + 20n * (1 - cold) + 0.1n} 0 1.2u 0 1.2001u {vddd * (1 - cold - overload)}
++ 1.4u {vddd * (1 - cold - overload)} 1.4001u 0)
 rpwrdn pwrdn_source pwrdn 100
 rpwrdn_logic pwrdn seq_pwrdn 1
-bmarker released 0 v = vddd - v(pwrdn)
+bmarker released 0 v = (vddd - v(pwrdn)) * min(1, cold + (time > 1.3u))
 vcoarse seq_coarse_code 0 8
 vfine seq_fine_code 0 0
 
@@ -43,9 +44,6 @@ vfine seq_fine_code 0 0
 vlaser_enable laser_enable 0 1
 vfluor_enable fluor_enable 0 pwl(0 {1 + 9 * overload} 1.5u {1 + 9 * overload} 1.5001u {1 - overload})
 
-* after a long power-down the summing node has leaked to ground; only the
-* first run starts there
-.ic v(xdut.xamp.sum)={0.6 * (1 - cold)}
 
 
 .end

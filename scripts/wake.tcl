@@ -23,6 +23,10 @@ if {[catch {
     }
     foreach {name parameters stop record vectors} $cases {
         set caseBody [regsub -line {^\.param cold=1 overload=0$} $body ".param $parameters"]
+        if {$name eq "cold"} {
+            # after a long power-down the summing node has leaked to ground
+            append caseBody "\n.ic v(xdut.xamp.sum)=0\n"
+        }
         append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\n.endc\n"
         spicedeck::run wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
     }
