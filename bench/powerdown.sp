@@ -64,15 +64,15 @@ xdut pd out vrst vref vcm iref pwrdn
 .control
 set num_threads=1
 save i(vdda_src) i(vddd_src) i(viref_meter) v(seq_rst) v(seq_iso) v(seq_az) v(out)
-tran 2n 3u
+tran 5n 1.5u
 
 * supply sources report current into their + node, so a drawn current is negative
-meas tran idda avg i(vdda_src) from=2u to=3u
-meas tran iddd avg i(vddd_src) from=2u to=3u
-meas tran iiref avg i(viref_meter) from=2u to=3u
-meas tran rst_level find v(seq_rst) at=3u
-meas tran iso_level find v(seq_iso) at=3u
-meas tran out_level find v(out) at=3u
+meas tran idda avg i(vdda_src) from=1u to=1.5u
+meas tran iddd avg i(vddd_src) from=1u to=1.5u
+meas tran iiref avg i(viref_meter) from=1u to=1.5u
+meas tran rst_level find v(seq_rst) at=1.5u
+meas tran iso_level find v(seq_iso) at=1.5u
+meas tran out_level find v(out) at=1.5u
 
 let vdda_ua = -idda * 1e6
 let vddd_ua = -iddd * 1e6

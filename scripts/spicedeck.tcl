@@ -33,8 +33,24 @@ proc spicedeck::compose {title body} {
     append deck [text $::env(SIGNOFF_HEADER)] "\n"
     append deck [text $::env(SIGNOFF_NETLIST)] "\n"
     append deck ".include $stdcells\n"
-    append deck [string map [list {$ROOT} [pwd]] $body] "\n.end\n"
+    append deck [inline $body] "\n.end\n"
     return $deck
+}
+
+# $ROOT expanded, and every .include of a project file replaced by that file,
+# so that $ROOT inside it is expanded too.
+proc spicedeck::inline {text} {
+    set root [pwd]
+    set result {}
+    foreach line [split [string map [list {$ROOT} $root] $text] \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)\s*$} $line -> path]
+                && [string first $root [file normalize $path]] == 0} {
+            lappend result "* from $path" [inline [text $path]]
+        } else {
+            lappend result $line
+        }
+    }
+    return [join $result \n]
 }
 
 # A project deck without its title line and .end, with $ROOT left for compose.
