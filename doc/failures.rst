@@ -101,3 +101,57 @@ whole-channel decks load a Verilator build of the same RTL instead, whose shim
 keeps no time of its own. Verilator needs --x-initial-edge, because without it
 the registers whose asynchronous reset is held low from time zero are never
 reset, and the prescaler started two cycles off.
+
+Delay-line bias kicked by the stages
+------------------------------------
+
+With the starving device next to the output and the switch at the rail, the
+gate-source capacitance of every starving device coupled its stage's swing
+into the bias line. The kicks added up along the line, VBN_DL dropped 60 mV
+and stages took up to 570 ps. The starving devices now sit at the rails and
+the switches at the outputs.
+
+Delay step spread over corners
+------------------------------
+
+A tap made of one starved inverter and one static inverter behaved like a
+gate delay, because each stage is driven by the previous stage's slow ramp,
+and its step spread by a factor of 2.1 between slow_cold and fast_hot. Two
+starved inverters per tap, wider two-finger switches and a separate tap
+buffer, which keeps the tap wire and the mux off the chain, brought the
+spread to about 1.7. That is still more than the 1.3 that starving from IREF
+was expected to give, and slow_cold misses the largest-step row.
+
+Wrong subcircuit header for the delay line
+------------------------------------------
+
+xschem's own device library holds a delay_line symbol (a transmission line)
+ahead of the project's folder in the library path, and the subcircuit header
+takes its ports from the first symbol found. The netlist script now puts the
+cell's own folder first and checks the header of every cell.
+
+Gate-edge skew quantised by the laser's event path
+--------------------------------------------------
+
+The first gate-edge bench stepped the laser edge with a behavioural source
+read by an adc_bridge, which only sees a crossing at an analog time point.
+The laser edges fell on the 1 ns step grid, several windows shared one skew
+and the tail had two points. The bench now drives the laser with a
+continuous source with 100 ps ramps, and the sweep has one skew a window.
+
+Co-simulation state carried across a reset
+------------------------------------------
+
+The wake bench first ran its three cases as three transients in one ngspice,
+with a reset between them. The second and third cases then read 13 mV and
+63 mV errors that the same cases did not show in an ngspice of their own,
+because the d_cosim library keeps its state across a reset. The wake bench
+now runs every case in its own ngspice process.
+
+Power-down current over the limit at fast_hot
+---------------------------------------------
+
+The power-down bench reads 5.5 uA at fast_hot against 2 uA, of which 5.3 uA
+is VDDD. The synthesised sequencer (339 standard cells) and the delay line
+leak that much at 85 C on the fast corner, against 0.4 uA in the plan's
+budget. No fix is in place yet.

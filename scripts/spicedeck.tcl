@@ -69,25 +69,43 @@ proc spicedeck::body {path} {
 # Writes NAME.sp in the run folder and runs it; returns the log. Fails on a
 # non-zero exit and on any error line, as a deck bench would.
 proc spicedeck::run {name deck} {
+    return [dict get [run_all [list $name $deck]] $name]
+}
+
+# Runs several decks side by side, one ngspice each; returns name -> log.
+proc spicedeck::run_all {decks} {
     set folder $::env(SIGNOFF_DIR)
-    set channel [open [file join $folder $name.sp] w]
-    puts $channel $deck
-    close $channel
     file copy -force [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] \
         [file join $folder .spiceinit]
     set saved [pwd]
     cd $folder
     set ::env(PDK) ihp-sg13g2
-    set status [catch {exec ngspice -b $name.sp > $name.log 2>@1}]
-    cd $saved
-    set log [text [file join $folder $name.log]]
-    if {$status} {
-        error "ngspice failed on $name.sp, see [file join $folder $name.log]"
+    set pipes {}
+    foreach {name deck} $decks {
+        set channel [open $name.sp w]
+        puts $channel $deck
+        close $channel
+        lappend pipes $name [open [list |sh -c "exec ngspice -b $name.sp > $name.log 2>&1"] w]
     }
-    foreach line [split $log \n] {
-        if {[regexp {^\s*Error} $line]} {
-            error "ngspice reported '$line' in [file join $folder $name.log]"
+    set failed {}
+    foreach {name pipe} $pipes {
+        if {[catch {close $pipe}]} {
+            lappend failed $name
         }
     }
-    return $log
+    cd $saved
+    set logs [dict create]
+    foreach {name deck} $decks {
+        set log [text [file join $folder $name.log]]
+        if {$name in $failed} {
+            error "ngspice failed on $name.sp, see [file join $folder $name.log]"
+        }
+        foreach line [split $log \n] {
+            if {[regexp {^\s*Error} $line]} {
+                error "ngspice reported '$line' in [file join $folder $name.log]"
+            }
+        }
+        dict set logs $name $log
+    }
+    return $logs
 }

@@ -1,5 +1,6 @@
-# Wake-up bench: bench/wake.sp in three ngspice processes, one a case, then
-# the wake post script on their records. Run by signoff as a command bench.
+# Wake-up bench: bench/wake.sp in three ngspice processes, one a case, run side
+# by side, then the wake post script on their records. Run by signoff as a
+# command bench.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here spicedeck.tcl]
@@ -21,6 +22,7 @@ if {[catch {
     if {![regexp -line {^\.param cold=1 overload=0$} $body]} {
         error "bench/wake.sp has no line '.param cold=1 overload=0' to set per case"
     }
+    set decks {}
     foreach {name parameters stop record vectors} $cases {
         set caseBody [regsub -line {^\.param cold=1 overload=0$} $body ".param $parameters"]
         if {$name eq "cold"} {
@@ -28,8 +30,9 @@ if {[catch {
             append caseBody "\n.ic v(xdut.xamp.sum)=0\n"
         }
         append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\n.endc\n"
-        spicedeck::run wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
+        lappend decks wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
     }
+    spicedeck::run_all $decks
     set output [exec tclsh [file join $here wake_post.tcl] $env(SIGNOFF_DIR) 2>@1]
 } message]} {
     fail $message
