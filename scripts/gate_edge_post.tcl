@@ -25,19 +25,12 @@ proc held_against_skew {raw vddd} {
     return $points
 }
 
-# Decay constant of the tail of d(held)/d(skew), from its peak down to 2 % of
-# it. Only skews past the held output's extreme count: before it the gate
-# opens while the laser is still on, which is not the edge's tail.
+# Decay constant of the final approach of the held output: the last run of
+# d(held)/d(skew) that keeps one sign, from its largest value down to 2 % of
+# it, where slopes under 2 % of the largest count as flat. Skews where the gate opens under the laser, and any overshoot of the
+# edge, come before that run and are left out.
 proc edge_tau {points} {
     set points [lsort -real -index 0 $points]
-    set baseline [lindex $points end 1]
-    set extreme 0
-    foreach point $points index [lsearch -all $points *] {
-        if {abs([lindex $point 1] - $baseline) > abs([lindex $points $extreme 1] - $baseline)} {
-            set extreme $index
-        }
-    }
-    set points [lrange $points $extreme end]
     set skews {}
     set slopes {}
     foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
@@ -48,9 +41,28 @@ proc edge_tau {points} {
         lappend skews [expr {([lindex $a 0] + [lindex $b 0]) / 2}]
         lappend slopes [expr {([lindex $b 1] - [lindex $a 1]) / $step}]
     }
-    set peak 0
-    foreach slope $slopes index [lsearch -all $slopes *] {
-        if {abs($slope) > abs([lindex $slopes $peak])} {
+    if {[llength $slopes] < 2} {
+        error "too few distinct skews"
+    }
+
+    # slopes under 2 % of the largest are flat and take no sign
+    set floor 0.0
+    foreach slope $slopes {
+        set floor [expr {max($floor, 0.02 * abs($slope))}]
+    }
+    set last [expr {[llength $slopes] - 1}]
+    while {$last > 0 && abs([lindex $slopes $last]) < $floor} {
+        incr last -1
+    }
+    set sign [expr {[lindex $slopes $last] >= 0 ? 1 : -1}]
+    set first $last
+    while {$first > 0 && ([lindex $slopes [expr {$first - 1}]] * $sign > 0
+            || abs([lindex $slopes [expr {$first - 1}]]) < $floor)} {
+        incr first -1
+    }
+    set peak $first
+    for {set index $first} {$index < [llength $slopes]} {incr index} {
+        if {abs([lindex $slopes $index]) > abs([lindex $slopes $peak])} {
             set peak $index
         }
     }
@@ -58,6 +70,7 @@ proc edge_tau {points} {
     if {$peakSlope == 0} {
         error "the held output does not move with skew"
     }
+
     set tailSkews {}
     set tailSlopes {}
     foreach skew [lrange $skews $peak end] slope [lrange $slopes $peak end] {

@@ -65,6 +65,15 @@ test gate-edge-early-side {points where the gate opens under the laser are left 
     expr {$status == 0 && abs([figure $output tau_ps] - 310) < 6.2}
 } -result 1
 
+test gate-edge-overshoot {a fast overshoot before the final approach is left out of the fit} -body {
+    set folder [fresh gate_overshoot]
+    set skews {}
+    for {set i 0} {$i < 40} {incr i} { lappend skews [expr {-1e-9 + $i * 90e-12}] }
+    postcase::write [file join $folder gate_edge_c1.raw] [postcase::gate_edge 310e-12 [concat 0 $skews] 2]
+    lassign [run_post gate_edge_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
+    expr {$status == 0 && abs([figure $output tau_ps] - 310) < 6.2}
+} -result 1
+
 test gate-edge-no-record {an empty run folder fails} -body {
     lassign [run_post gate_edge_post.tcl [fresh gate_empty] {SIGNOFF_VDDD 1.2}] status output
     list $status [string match *no\ gate_edge_c*.raw* $output]

@@ -59,6 +59,10 @@ proc postcase::gate_edge {tau skews {early 0}} {
         if {$early && $skew < 0} {
             set held [expr {0.3 + 0.02e9 * $skew}]
         }
+        # a fast overshoot of 60 ps ahead of the final approach
+        if {$early == 2 && $skew > 0} {
+            set held [expr {0.4 - 0.1 * exp(-$skew / $tau) + 0.15 * exp(-$skew / 60e-12)}]
+        }
         dict lappend edges v(laser_drive) [list [expr {$start + 6e-9}] 1] [list $laserFall 0]
         dict lappend edges v(rst_g) [list [expr {$laserFall + $skew}] 0] [list [expr {$start + 48e-9}] 1.2]
         dict lappend edges v(out) [list [expr {$start + 45e-9}] $held]
