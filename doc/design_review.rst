@@ -6,7 +6,8 @@ the requirements and the plan, and a second reading of the plan added three
 cases. Each finding below was worked through by hand or with small network
 calculations, and the plan was changed before design started. No requirement
 was eased. The last column names the bench or run that covers the case in this
-project; where that run has not been made yet, it says so.
+project; where that run has not been made yet, it says so. Cases S1 to S3 came
+from the second reading.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +26,8 @@ project; where that run has not been made yet, it says so.
      - serious
      - VRST is a stiff reset rail (10 ohm or less, 5 ohm in benches, 20 pF in
        the front end). A separate quiet VREF sets the plate of Cf.
-     - gate_edge and channel benches, laser of 1 mA, VRST behind 5 ohm
+     - gate_edge and channel benches, laser of 1 mA, VRST behind 5 ohm (both
+       met at every corner)
    * - R2
      - INT was not reset before the first window after PWRDN or RST_N. A
        power-down during a full-scale integration left INT at 0.15 V and the
@@ -34,12 +36,13 @@ project; where that run has not been made yet, it says so.
      - RST and ISO are parked high in power-down and under RST_N, and the wake
        count ends with the dark reset and auto-zero of a normal window.
      - wake bench, power-down during a full-scale integration and a cold start
+       (met at typical, listed as open at slow_cold and fast_hot)
    * - R3
      - IREF kept flowing in power-down, 11.3 uA against 2 uA.
      - serious
      - The bias cell opens the IREF path in power-down. Benches source IREF
        through a PMOS mirror from VDDA, and the figure counts it.
-     - powerdown bench
+     - powerdown bench (IREF reads 0.01 uA; the row misses on VDDD leakage)
    * - R4
      - The sequencer's leakage and 500 MHz power were in no measured figure.
      - serious
@@ -52,7 +55,8 @@ project; where that run has not been made yet, it says so.
      - The clock is made in the event domain. A 200 ns slice of the channel
        deck was timed at slow_cold before the whole-channel benches were
        written.
-     - CI time table in the README
+     - CI time table in the README; the 200 ns slice was timed before the
+       whole-channel benches were written
    * - R6
      - COARSE was not registered. A change at cycle 403 skipped the ISO reset
        and the AZ rise.
@@ -88,7 +92,8 @@ project; where that run has not been made yet, it says so.
      - INT's reset left 0.13 % of full scale after an overload.
      - moderate
      - The stiff VRST and a 25-cycle reset give more than nine time constants.
-     - wake bench, overloaded window followed by a dark one
+     - wake bench, overloaded window followed by a dark one (reads 1.8 mV at
+       OUT at typical against 0.4 mV, listed as open)
    * - R12
      - The gate-edge budget was misadded.
      - moderate
@@ -102,14 +107,16 @@ project; where that run has not been made yet, it says so.
      - serious
      - AZ rises at wake count 200, a hundred cycles before ISO falls, and
        stays high until cycle 144 of the first window.
-     - wake bench, case with the inverting input discharged to 0 V
+     - wake bench, case with the inverting input discharged to 0 V (0.29 mV
+       at typical)
    * - S2
      - After a supply ramp with PWRDN low, nothing restarted the wake count,
        so READY could rise before the bias had settled.
      - moderate
      - The full 400-cycle wake count also follows RST_N release, and the
        datasheet requires RST_N low until 5 us after the supply ramp starts.
-     - sequencer testbench, wake after RST_N
+     - sequencer testbench, wake after RST_N (startup bench met at every
+       corner)
    * - S3
      - The active figure left out the clock tree and could average in idle
        time, so a macro drawing 730 uA could report 590 uA.
@@ -117,3 +124,12 @@ project; where that run has not been made yet, it says so.
      - Sequencer power is taken from whole steady-state windows only. Power
        on the routed netlist with extracted parasitics waits for the flow.
      - active bench; the routed-netlist figure is on the pending list
+
+Change found in simulation
+--------------------------
+
+The first whole-channel run showed that resetting INT while the amplifier
+was still in amplify left a memory of the previous window (see the design
+failure notes). AZ now rises at 301 + C, one cycle after the ADC samples and
+before ISO rises, instead of at 329 + C. This changes the window of the plan
+and has not had an independent review yet, which is listed as open.
