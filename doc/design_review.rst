@@ -55,8 +55,8 @@ from the second reading.
      - The clock is made in the event domain. A 200 ns slice of the channel
        deck was timed at slow_cold before the whole-channel benches were
        written.
-     - CI time table in the README; the 200 ns slice was timed before the
-       whole-channel benches were written
+     - CI time table in the README; the 200 ns slice at slow_cold was timed
+       after the whole-channel benches were written, not before
    * - R6
      - COARSE was not registered. A change at cycle 403 skipped the ISO reset
        and the AZ rise.
