@@ -133,4 +133,80 @@ Pins
 Characteristics
 ---------------
 
-CHARACTERISTICS_TABLE
+Figures from one ``signoff run signoff/isslume.toml`` on the schematics
+(nothing is drawn yet), at typical (tt, 1.2 V, 27 C) and at the worse of
+slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). The read noise is
+a .noise estimate at 85 C. Values that miss their limit are marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Characteristic
+     - Limit
+     - Typical
+     - Worst corner
+     - Unit
+   * - Read noise at INT, per sample, 85 C
+     - 90 max
+     - 82.5
+     - 90.7 (missed)
+     - uV rms
+   * - INL at the hold instant, of 200 mV at INT
+     - 0.2 max
+     - 0.007
+     - 0.100
+     - % FS
+   * - Gate-edge time constant
+     - 500 max
+     - 293
+     - 293
+     - ps
+   * - Fine skew step
+     - 65 to 130
+     - 98.6 to 101.0
+     - 82.4 to 143.0 (missed)
+     - ps
+   * - Fine skew range, code 0 to 31
+     - 2000 min
+     - 3091
+     - 2582
+     - ps
+   * - Insertion delay, code 0
+     - 1.5 max
+     - 0.82
+     - 1.32
+     - ns
+   * - Wake-up, PWRDN release to a settled first sample
+     - 2 max
+     - 1.42
+     - 2.42 (missed)
+     - us
+   * - Power-down current, VDDA, VDDD and IREF, CLK stopped, fast_hot
+     - 2 max
+     -
+     - 5.54 (missed)
+     - uA
+   * - Active current, one window per microsecond
+     - 0.7 max
+     - 0.472
+     -
+     - mA
+   * - Amplifier phase margin
+     - 60 min
+     - 68.4
+     - 57.9 (missed)
+     - deg
+   * - Bias settling from a 1 us supply ramp
+     - 5 max
+     - 1.01
+     - 1.20
+     - us
+   * - Offset after auto-zero at INT, sigma of 8 samples
+     - reported
+     - 0.015
+     -
+     - mV
+
+The insertion delay comes from the skew bench's separate print at each
+corner, and the offset from eight mismatch samples at typical.
