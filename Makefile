@@ -38,7 +38,6 @@ typ:
 
 # The leaf schematics below are written by scripts in design/generators; the
 # front end is drawn by hand.
-GENERATED_CELLS := delay_line tap_mux reset_driver amplifier bias
 .PHONY: schematics
 schematics:
 	python3 design/generators/skew_path.py design
