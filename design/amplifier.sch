@@ -65,6 +65,7 @@ C {lab_pin.sym} 20 1370 0 1 {name=l29 lab=fr}
 C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=vcasi}
 C {lab_pin.sym} 20 1430 0 1 {name=l31 lab=dr}
 C {lab_pin.sym} 20 1400 0 1 {name=l32 lab=VSS}
+T {matches M5} 60 1360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MCI l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1630 0 1 {name=l33 lab=vcasi}
 C {lab_pin.sym} -20 1600 0 0 {name=l34 lab=VBP}
@@ -86,6 +87,7 @@ C {lab_pin.sym} 20 2230 0 1 {name=l43 lab=fr}
 C {lab_pin.sym} -20 2200 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 20 2170 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} 20 2200 0 1 {name=l46 lab=VDDA}
+T {matches MP1} 60 2160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP3 l=2u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l47 lab=nl}
 C {lab_pin.sym} -20 2400 0 0 {name=l48 lab=VCASP}
@@ -97,6 +99,7 @@ C {lab_pin.sym} 20 2630 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} -20 2600 0 0 {name=l52 lab=VCASP}
 C {lab_pin.sym} 20 2570 0 1 {name=l53 lab=fr}
 C {lab_pin.sym} 20 2600 0 1 {name=l54 lab=VDDA}
+T {matches MP3} 60 2560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MN3 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l55 lab=nl}
 C {lab_pin.sym} -20 2800 0 0 {name=l56 lab=VCASN}
@@ -120,6 +123,7 @@ C {lab_pin.sym} 20 3370 0 1 {name=l67 lab=sr}
 C {lab_pin.sym} -20 3400 0 0 {name=l68 lab=nl}
 C {lab_pin.sym} 20 3430 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 20 3400 0 1 {name=l70 lab=VSS}
+T {matches MN1} 60 3360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3600 0 0 {name=MBT l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3630 0 1 {name=l71 lab=bt}
 C {lab_pin.sym} -20 3600 0 0 {name=l72 lab=VBP}
@@ -137,16 +141,19 @@ C {lab_pin.sym} 20 4030 0 1 {name=l79 lab=bd}
 C {lab_pin.sym} -20 4000 0 0 {name=l80 lab=sl}
 C {lab_pin.sym} 20 3970 0 1 {name=l81 lab=bt}
 C {lab_pin.sym} 20 4000 0 1 {name=l82 lab=VDDA}
+T {matches MBA} 60 3960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4200 0 0 {name=MBC l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4170 0 1 {name=l83 lab=boost}
 C {lab_pin.sym} -20 4200 0 0 {name=l84 lab=bd}
 C {lab_pin.sym} 20 4230 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 20 4200 0 1 {name=l86 lab=VSS}
+T {boost load, long for gain} 60 4160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4400 0 0 {name=MBD l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4370 0 1 {name=l87 lab=bd}
 C {lab_pin.sym} -20 4400 0 0 {name=l88 lab=bd}
 C {lab_pin.sym} 20 4430 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 20 4400 0 1 {name=l90 lab=VSS}
+T {diode side of the boost load} 60 4360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4600 0 0 {name=MBE l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 4570 0 1 {name=l91 lab=boost}
 C {lab_pin.sym} -20 4600 0 0 {name=l92 lab=PWRDN}
@@ -190,6 +197,7 @@ C {lab_pin.sym} 20 6030 0 1 {name=l115 lab=OUT}
 C {lab_pin.sym} -20 6000 0 0 {name=l116 lab=cfp}
 C {lab_pin.sym} 20 5970 0 1 {name=l117 lab=plate}
 C {lab_pin.sym} 20 6000 0 1 {name=l118 lab=VDDA}
+T {twice MSCN, equal conductance} 60 5960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6170 0 1 {name=l119 lab=OUT}
 C {lab_pin.sym} 0 6230 0 1 {name=l120 lab=VSS}
@@ -223,6 +231,7 @@ T {OUT wire to the pin} 60 7160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 0 7400 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 0 7370 0 1 {name=l137 lab=plate}
 C {lab_pin.sym} 0 7430 0 1 {name=l138 lab=VSS}
+T {plate wire} 60 7360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 7600 0 0 {name=MPAZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7630 0 1 {name=l139 lab=azb}
 C {lab_pin.sym} -20 7600 0 0 {name=l140 lab=AZ}
@@ -234,6 +243,7 @@ C {lab_pin.sym} 20 7770 0 1 {name=l143 lab=azb}
 C {lab_pin.sym} -20 7800 0 0 {name=l144 lab=AZ}
 C {lab_pin.sym} 20 7830 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 20 7800 0 1 {name=l146 lab=VSS}
+T {half the PMOS width, about equal edges} 60 7760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=MP1A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 30 0 1 {name=l147 lab=n_1}
 C {lab_pin.sym} 580 0 0 0 {name=l148 lab=azb}
@@ -245,36 +255,43 @@ C {lab_pin.sym} 620 230 0 1 {name=l151 lab=p1}
 C {lab_pin.sym} 580 200 0 0 {name=l152 lab=p2d}
 C {lab_pin.sym} 620 170 0 1 {name=l153 lab=n_1}
 C {lab_pin.sym} 620 200 0 1 {name=l154 lab=VDDA}
+T {second of the stacked pair} 660 160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=MN1A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 1 {name=l155 lab=p1}
 C {lab_pin.sym} 580 400 0 0 {name=l156 lab=azb}
 C {lab_pin.sym} 620 430 0 1 {name=l157 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l158 lab=VSS}
+T {minimum, the latch needs no strength} 660 360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MN1B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l159 lab=p1}
 C {lab_pin.sym} 580 600 0 0 {name=l160 lab=p2d}
 C {lab_pin.sym} 620 630 0 1 {name=l161 lab=VSS}
 C {lab_pin.sym} 620 600 0 1 {name=l162 lab=VSS}
+T {as its partner} 660 560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=MPF1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 830 0 1 {name=l163 lab=fbp}
 C {lab_pin.sym} 580 800 0 0 {name=l164 lab=p1}
 C {lab_pin.sym} 620 770 0 1 {name=l165 lab=VDDA}
 C {lab_pin.sym} 620 800 0 1 {name=l166 lab=VDDA}
+T {switch driver, minimum size} 660 760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1000 0 0 {name=MNF1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l167 lab=fbp}
 C {lab_pin.sym} 580 1000 0 0 {name=l168 lab=p1}
 C {lab_pin.sym} 620 1030 0 1 {name=l169 lab=VSS}
 C {lab_pin.sym} 620 1000 0 1 {name=l170 lab=VSS}
+T {half the PMOS width, about equal edges} 660 960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1200 0 0 {name=MPF2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1230 0 1 {name=l171 lab=fbn}
 C {lab_pin.sym} 580 1200 0 0 {name=l172 lab=fbp}
 C {lab_pin.sym} 620 1170 0 1 {name=l173 lab=VDDA}
 C {lab_pin.sym} 620 1200 0 1 {name=l174 lab=VDDA}
+T {switch driver, minimum size} 660 1160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 1400 0 0 {name=MNF2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l175 lab=fbn}
 C {lab_pin.sym} 580 1400 0 0 {name=l176 lab=fbp}
 C {lab_pin.sym} 620 1430 0 1 {name=l177 lab=VSS}
 C {lab_pin.sym} 620 1400 0 1 {name=l178 lab=VSS}
+T {half the PMOS width, about equal edges} 660 1360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 1600 0 0 {name=MPF3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1630 0 1 {name=l179 lab=q1}
 C {lab_pin.sym} 580 1600 0 0 {name=l180 lab=fbn}
@@ -286,16 +303,19 @@ C {lab_pin.sym} 620 1770 0 1 {name=l183 lab=q1}
 C {lab_pin.sym} 580 1800 0 0 {name=l184 lab=fbn}
 C {lab_pin.sym} 620 1830 0 1 {name=l185 lab=VSS}
 C {lab_pin.sym} 620 1800 0 1 {name=l186 lab=VSS}
+T {half the PMOS width, about equal edges} 660 1760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2000 0 0 {name=MPF4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2030 0 1 {name=l187 lab=refn}
 C {lab_pin.sym} 580 2000 0 0 {name=l188 lab=q1}
 C {lab_pin.sym} 620 1970 0 1 {name=l189 lab=VDDA}
 C {lab_pin.sym} 620 2000 0 1 {name=l190 lab=VDDA}
+T {second delay stage} 660 1960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2200 0 0 {name=MNF4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2170 0 1 {name=l191 lab=refn}
 C {lab_pin.sym} 580 2200 0 0 {name=l192 lab=q1}
 C {lab_pin.sym} 620 2230 0 1 {name=l193 lab=VSS}
 C {lab_pin.sym} 620 2200 0 1 {name=l194 lab=VSS}
+T {half the PMOS width, about equal edges} 660 2160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MP2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2430 0 1 {name=l195 lab=n_2}
 C {lab_pin.sym} 580 2400 0 0 {name=l196 lab=AZ}
@@ -307,63 +327,76 @@ C {lab_pin.sym} 620 2630 0 1 {name=l199 lab=p2}
 C {lab_pin.sym} 580 2600 0 0 {name=l200 lab=refn}
 C {lab_pin.sym} 620 2570 0 1 {name=l201 lab=n_2}
 C {lab_pin.sym} 620 2600 0 1 {name=l202 lab=VDDA}
+T {second of the stacked pair} 660 2560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2800 0 0 {name=MN2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2770 0 1 {name=l203 lab=p2}
 C {lab_pin.sym} 580 2800 0 0 {name=l204 lab=AZ}
 C {lab_pin.sym} 620 2830 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 620 2800 0 1 {name=l206 lab=VSS}
+T {minimum, the latch needs no strength} 660 2760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3000 0 0 {name=MN2B l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2970 0 1 {name=l207 lab=p2}
 C {lab_pin.sym} 580 3000 0 0 {name=l208 lab=refn}
 C {lab_pin.sym} 620 3030 0 1 {name=l209 lab=VSS}
 C {lab_pin.sym} 620 3000 0 1 {name=l210 lab=VSS}
+T {as its partner} 660 2960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=MPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3230 0 1 {name=l211 lab=cfp}
 C {lab_pin.sym} 580 3200 0 0 {name=l212 lab=p2}
 C {lab_pin.sym} 620 3170 0 1 {name=l213 lab=VDDA}
 C {lab_pin.sym} 620 3200 0 1 {name=l214 lab=VDDA}
+T {switch driver, minimum size} 660 3160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3400 0 0 {name=MNC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3370 0 1 {name=l215 lab=cfp}
 C {lab_pin.sym} 580 3400 0 0 {name=l216 lab=p2}
 C {lab_pin.sym} 620 3430 0 1 {name=l217 lab=VSS}
 C {lab_pin.sym} 620 3400 0 1 {name=l218 lab=VSS}
+T {half the PMOS width, about equal edges} 660 3360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 3600 0 0 {name=MPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 3630 0 1 {name=l219 lab=cfn}
 C {lab_pin.sym} 580 3600 0 0 {name=l220 lab=cfp}
 C {lab_pin.sym} 620 3570 0 1 {name=l221 lab=VDDA}
 C {lab_pin.sym} 620 3600 0 1 {name=l222 lab=VDDA}
+T {switch driver, minimum size} 660 3560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 3800 0 0 {name=MNC2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 3770 0 1 {name=l223 lab=cfn}
 C {lab_pin.sym} 580 3800 0 0 {name=l224 lab=cfp}
 C {lab_pin.sym} 620 3830 0 1 {name=l225 lab=VSS}
 C {lab_pin.sym} 620 3800 0 1 {name=l226 lab=VSS}
+T {half the PMOS width, about equal edges} 660 3760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4000 0 0 {name=MPC3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4030 0 1 {name=l227 lab=q2}
 C {lab_pin.sym} 580 4000 0 0 {name=l228 lab=cfn}
 C {lab_pin.sym} 620 3970 0 1 {name=l229 lab=VDDA}
 C {lab_pin.sym} 620 4000 0 1 {name=l230 lab=VDDA}
+T {delay: Cf closes after the VREF switch opens} 660 3960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4200 0 0 {name=MNC3 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4170 0 1 {name=l231 lab=q2}
 C {lab_pin.sym} 580 4200 0 0 {name=l232 lab=cfn}
 C {lab_pin.sym} 620 4230 0 1 {name=l233 lab=VSS}
 C {lab_pin.sym} 620 4200 0 1 {name=l234 lab=VSS}
+T {half the PMOS width, about equal edges} 660 4160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4400 0 0 {name=MPC4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4430 0 1 {name=l235 lab=p2d}
 C {lab_pin.sym} 580 4400 0 0 {name=l236 lab=q2}
 C {lab_pin.sym} 620 4370 0 1 {name=l237 lab=VDDA}
 C {lab_pin.sym} 620 4400 0 1 {name=l238 lab=VDDA}
+T {second delay stage} 660 4360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4600 0 0 {name=MNC4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4570 0 1 {name=l239 lab=p2d}
 C {lab_pin.sym} 580 4600 0 0 {name=l240 lab=q2}
 C {lab_pin.sym} 620 4630 0 1 {name=l241 lab=VSS}
 C {lab_pin.sym} 620 4600 0 1 {name=l242 lab=VSS}
+T {half the PMOS width, about equal edges} 660 4560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 4800 0 0 {name=MPPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 4830 0 1 {name=l243 lab=pwrdn_b}
 C {lab_pin.sym} 580 4800 0 0 {name=l244 lab=PWRDN}
 C {lab_pin.sym} 620 4770 0 1 {name=l245 lab=VDDA}
 C {lab_pin.sym} 620 4800 0 1 {name=l246 lab=VDDA}
+T {power-down, minimum size} 660 4760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 5000 0 0 {name=MNPD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4970 0 1 {name=l247 lab=pwrdn_b}
 C {lab_pin.sym} 580 5000 0 0 {name=l248 lab=PWRDN}
 C {lab_pin.sym} 620 5030 0 1 {name=l249 lab=VSS}
 C {lab_pin.sym} 620 5000 0 1 {name=l250 lab=VSS}
+T {half the PMOS width, about equal edges} 660 4960 0 0 0 0.15 0.15 {}

@@ -35,6 +35,7 @@ C {lab_pin.sym} 20 370 0 1 {name=l9 lab=VBN}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=PWRDN}
 C {lab_pin.sym} 20 430 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VSS}
+T {park switch, minimum: leakage only} 60 360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MDN l=5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=VBN}
@@ -58,6 +59,7 @@ C {lab_pin.sym} 20 1230 0 1 {name=l25 lab=VBP}
 C {lab_pin.sym} -20 1200 0 0 {name=l26 lab=pda_b}
 C {lab_pin.sym} 20 1170 0 1 {name=l27 lab=VDDA}
 C {lab_pin.sym} 20 1200 0 1 {name=l28 lab=VDDA}
+T {park switch, minimum: leakage only} 60 1160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MDP l=5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l29 lab=VDDA}
 C {lab_pin.sym} -20 1400 0 0 {name=l30 lab=VBP}
@@ -85,6 +87,7 @@ C {lab_pin.sym} 20 2170 0 1 {name=l43 lab=VCASN}
 C {lab_pin.sym} -20 2200 0 0 {name=l44 lab=PWRDN}
 C {lab_pin.sym} 20 2230 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 20 2200 0 1 {name=l46 lab=VSS}
+T {park switch, minimum: leakage only} 60 2160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2400 0 0 {name=MFCP l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2370 0 1 {name=l47 lab=VCASP}
 C {lab_pin.sym} -20 2400 0 0 {name=l48 lab=VBN}
@@ -106,6 +109,7 @@ C {lab_pin.sym} 20 3030 0 1 {name=l57 lab=VCASP}
 C {lab_pin.sym} -20 3000 0 0 {name=l58 lab=pda_b}
 C {lab_pin.sym} 20 2970 0 1 {name=l59 lab=VDDA}
 C {lab_pin.sym} 20 3000 0 1 {name=l60 lab=VDDA}
+T {park switch, minimum: leakage only} 60 2960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3200 0 0 {name=MFDN l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3230 0 1 {name=l61 lab=VBN_DL}
 C {lab_pin.sym} -20 3200 0 0 {name=l62 lab=VBP}
@@ -129,6 +133,7 @@ C {lab_pin.sym} 20 3830 0 1 {name=l73 lab=VBN_DL}
 C {lab_pin.sym} -20 3800 0 0 {name=l74 lab=pdd_b}
 C {lab_pin.sym} 20 3770 0 1 {name=l75 lab=VDDD}
 C {lab_pin.sym} 20 3800 0 1 {name=l76 lab=VDDD}
+T {park switch, minimum: leakage only} 60 3760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MDDN l=5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3970 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} -20 4000 0 0 {name=l78 lab=VBN_DL}
@@ -158,6 +163,7 @@ C {lab_pin.sym} 20 4770 0 1 {name=l93 lab=VBP_DL}
 C {lab_pin.sym} -20 4800 0 0 {name=l94 lab=PWRDN}
 C {lab_pin.sym} 20 4830 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 20 4800 0 1 {name=l96 lab=VSS}
+T {park switch, minimum: leakage only} 60 4760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5000 0 0 {name=MDDP l=5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5030 0 1 {name=l97 lab=VDDD}
 C {lab_pin.sym} -20 5000 0 0 {name=l98 lab=VBP_DL}
@@ -187,6 +193,7 @@ C {lab_pin.sym} 20 5830 0 1 {name=l113 lab=VB_DRV}
 C {lab_pin.sym} -20 5800 0 0 {name=l114 lab=pdd_b}
 C {lab_pin.sym} 20 5770 0 1 {name=l115 lab=VDDD}
 C {lab_pin.sym} 20 5800 0 1 {name=l116 lab=VDDD}
+T {park switch, minimum: leakage only} 60 5760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6000 0 0 {name=MDDR l=5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5970 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} -20 6000 0 0 {name=l118 lab=VB_DRV}
@@ -204,6 +211,7 @@ C {lab_pin.sym} 20 6370 0 1 {name=l125 lab=pda_b}
 C {lab_pin.sym} -20 6400 0 0 {name=l126 lab=PWRDN}
 C {lab_pin.sym} 20 6430 0 1 {name=l127 lab=VSS}
 C {lab_pin.sym} 20 6400 0 1 {name=l128 lab=VSS}
+T {half the PMOS width, about equal edges} 60 6360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 6600 0 0 {name=MPPD l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 6630 0 1 {name=l129 lab=pdd_b}
 C {lab_pin.sym} -20 6600 0 0 {name=l130 lab=PWRDN}
@@ -215,3 +223,4 @@ C {lab_pin.sym} 20 6770 0 1 {name=l133 lab=pdd_b}
 C {lab_pin.sym} -20 6800 0 0 {name=l134 lab=PWRDN}
 C {lab_pin.sym} 20 6830 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 20 6800 0 1 {name=l136 lab=VSS}
+T {half the PMOS width, about equal edges} 60 6760 0 0 0 0.15 0.15 {}

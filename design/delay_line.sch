@@ -73,6 +73,7 @@ C {lab_pin.sym} 20 720 0 1 {name=l37 lab=C[31:0]}
 C {lab_pin.sym} -20 750 0 0 {name=l38 lab=B[31:0]}
 C {lab_pin.sym} 20 780 0 1 {name=l39 lab=VSS}
 C {lab_pin.sym} 20 750 0 1 {name=l40 lab=VSS}
+T {half MP5, light load on the chain} 60 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 850 0 0 {name=MP6[31:0] l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 880 0 1 {name=l41 lab=TAP[31:0]}
 C {lab_pin.sym} -20 850 0 0 {name=l42 lab=C[31:0]}
@@ -84,6 +85,7 @@ C {lab_pin.sym} 20 920 0 1 {name=l45 lab=TAP[31:0]}
 C {lab_pin.sym} -20 950 0 0 {name=l46 lab=C[31:0]}
 C {lab_pin.sym} 20 980 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 950 0 1 {name=l48 lab=VSS}
+T {half MP6} 60 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1100 0 0 {name=C1[31:0] model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 0 1070 0 1 {name=l49 lab=TAP[31:0]}
 C {lab_pin.sym} 0 1130 0 1 {name=l50 lab=VSS}
@@ -94,38 +96,46 @@ C {lab_pin.sym} 20 1330 0 1 {name=l51 lab=PD}
 C {lab_pin.sym} -20 1300 0 0 {name=l52 lab=VBP_DL}
 C {lab_pin.sym} 20 1270 0 1 {name=l53 lab=VDDD}
 C {lab_pin.sym} 20 1300 0 1 {name=l54 lab=VDDD}
+T {dummy stage: tap 31 sees the same load as the others} 60 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP8 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=AD}
 C {lab_pin.sym} -20 1400 0 0 {name=l56 lab=B[31]}
 C {lab_pin.sym} 20 1370 0 1 {name=l57 lab=PD}
 C {lab_pin.sym} 20 1400 0 1 {name=l58 lab=VDDD}
+T {as MP2} 60 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN8 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l59 lab=AD}
 C {lab_pin.sym} -20 1500 0 0 {name=l60 lab=B[31]}
 C {lab_pin.sym} 20 1530 0 1 {name=l61 lab=ND}
 C {lab_pin.sym} 20 1500 0 1 {name=l62 lab=VSS}
+T {as MN2} 60 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN7 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l63 lab=ND}
 C {lab_pin.sym} -20 1600 0 0 {name=l64 lab=VBN_DL}
 C {lab_pin.sym} 20 1630 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 20 1600 0 1 {name=l66 lab=VSS}
+T {as MN1} 60 1590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1700 0 0 {name=MP9 l=0.5u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 1 {name=l67 lab=PE}
 C {lab_pin.sym} -20 1700 0 0 {name=l68 lab=VBP_DL}
 C {lab_pin.sym} 20 1670 0 1 {name=l69 lab=VDDD}
 C {lab_pin.sym} 20 1700 0 1 {name=l70 lab=VDDD}
+T {as MP3} 60 1690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MP10 l=0.13u w=2.4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 1 {name=l71 lab=BD}
 C {lab_pin.sym} -20 1800 0 0 {name=l72 lab=AD}
 C {lab_pin.sym} 20 1770 0 1 {name=l73 lab=PE}
 C {lab_pin.sym} 20 1800 0 1 {name=l74 lab=VDDD}
+T {as MP4} 60 1790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1900 0 0 {name=MN10 l=0.13u w=1.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1870 0 1 {name=l75 lab=BD}
 C {lab_pin.sym} -20 1900 0 0 {name=l76 lab=AD}
 C {lab_pin.sym} 20 1930 0 1 {name=l77 lab=NE}
 C {lab_pin.sym} 20 1900 0 1 {name=l78 lab=VSS}
+T {as MN4} 60 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MN9 l=0.5u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l79 lab=NE}
 C {lab_pin.sym} -20 2000 0 0 {name=l80 lab=VBN_DL}
 C {lab_pin.sym} 20 2030 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 20 2000 0 1 {name=l82 lab=VSS}
+T {as MN3} 60 1990 0 0 0.2 0.2 {}

@@ -25,6 +25,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=INB}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=IN}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VSS}
+T {half MP1} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MP2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -20 0 1 {name=l9 lab=RST_G}
 C {lab_pin.sym} -20 -50 0 0 {name=l10 lab=INB}
@@ -59,6 +60,7 @@ C {lab_pin.sym} 20 570 0 1 {name=l27 lab=RL}
 C {lab_pin.sym} -20 600 0 0 {name=l28 lab=RST_G}
 C {lab_pin.sym} 20 630 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l30 lab=VSS}
+T {strong pull-down; MP4 is weak, so ISO_G rises only after RST_G is low} 60 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 750 0 0 {name=MP5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 780 0 1 {name=l31 lab=PY}
 C {lab_pin.sym} -20 750 0 0 {name=l32 lab=ISO}
@@ -70,26 +72,31 @@ C {lab_pin.sym} 20 880 0 1 {name=l35 lab=Y}
 C {lab_pin.sym} -20 850 0 0 {name=l36 lab=GATE}
 C {lab_pin.sym} 20 820 0 1 {name=l37 lab=PY}
 C {lab_pin.sym} 20 850 0 1 {name=l38 lab=VDDD}
+T {stacked under MP5, same width} 60 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 950 0 0 {name=MP7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 980 0 1 {name=l39 lab=Y}
 C {lab_pin.sym} -20 950 0 0 {name=l40 lab=RL}
 C {lab_pin.sym} 20 920 0 1 {name=l41 lab=PY}
 C {lab_pin.sym} 20 950 0 1 {name=l42 lab=VDDD}
+T {as MP6} 60 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1050 0 0 {name=MN5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1020 0 1 {name=l43 lab=Y}
 C {lab_pin.sym} -20 1050 0 0 {name=l44 lab=GATE}
 C {lab_pin.sym} 20 1080 0 1 {name=l45 lab=NY}
 C {lab_pin.sym} 20 1050 0 1 {name=l46 lab=VSS}
+T {series pair, twice the single NMOS} 60 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1150 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1120 0 1 {name=l47 lab=NY}
 C {lab_pin.sym} -20 1150 0 0 {name=l48 lab=RL}
 C {lab_pin.sym} 20 1180 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 20 1150 0 1 {name=l50 lab=VSS}
+T {as MN5} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MN7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1220 0 1 {name=l51 lab=Y}
 C {lab_pin.sym} -20 1250 0 0 {name=l52 lab=ISO}
 C {lab_pin.sym} 20 1280 0 1 {name=l53 lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l54 lab=VSS}
+T {single NMOS, minimum} 60 1240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l55 lab=ISO_G}
 C {lab_pin.sym} -20 1400 0 0 {name=l56 lab=Y}
@@ -101,6 +108,7 @@ C {lab_pin.sym} 20 1470 0 1 {name=l59 lab=ISO_G}
 C {lab_pin.sym} -20 1500 0 0 {name=l60 lab=Y}
 C {lab_pin.sym} 20 1530 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 20 1500 0 1 {name=l62 lab=VSS}
+T {half MP8} 60 1490 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1650 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 0 1620 0 1 {name=l63 lab=ISO_G}
 C {lab_pin.sym} 0 1680 0 1 {name=l64 lab=VSS}

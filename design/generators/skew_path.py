@@ -140,20 +140,20 @@ s.mos('n', 0, 450, 'MN3[31:0]', 'NB[31:0]', 'VBN_DL', 'VSS', 'VSS', '10u', '0.5u
 s.note(-300, 560, 'tap buffer: keeps the tap wire and the mux off the chain nodes')
 s.mos('p', 0, 650, 'MP5[31:0]', 'C[31:0]', 'B[31:0]', 'VDDD', 'VDDD', '0.6u',
       note='small input load on the chain node')
-s.mos('n', 0, 750, 'MN5[31:0]', 'C[31:0]', 'B[31:0]', 'VSS', 'VSS', '0.3u')
+s.mos('n', 0, 750, 'MN5[31:0]', 'C[31:0]', 'B[31:0]', 'VSS', 'VSS', '0.3u', note='half MP5, light load on the chain')
 s.mos('p', 0, 850, 'MP6[31:0]', 'TAP[31:0]', 'C[31:0]', 'VDDD', 'VDDD', '1.6u',
       note='drives the tap wire and one mux input')
-s.mos('n', 0, 950, 'MN6[31:0]', 'TAP[31:0]', 'C[31:0]', 'VSS', 'VSS', '0.8u')
+s.mos('n', 0, 950, 'MN6[31:0]', 'TAP[31:0]', 'C[31:0]', 'VSS', 'VSS', '0.8u', note='half MP6')
 s.cap(0, 1100, 'C1[31:0]', 'TAP[31:0]', 'VSS', '4f', 'tap wire to the mux, about 20 um')
 s.note(-300, 1200, 'dummy stage: B[31] sees the same load as every other chain node')
-s.mos('p', 0, 1300, 'MP7', 'PD', 'VBP_DL', 'VDDD', 'VDDD', '20u', '0.5u', 2)
-s.mos('p', 0, 1400, 'MP8', 'AD', 'B[31]', 'PD', 'VDDD', '2.4u', ng=2)
-s.mos('n', 0, 1500, 'MN8', 'AD', 'B[31]', 'ND', 'VSS', '1.2u', ng=2)
-s.mos('n', 0, 1600, 'MN7', 'ND', 'VBN_DL', 'VSS', 'VSS', '10u', '0.5u', 2)
-s.mos('p', 0, 1700, 'MP9', 'PE', 'VBP_DL', 'VDDD', 'VDDD', '20u', '0.5u', 2)
-s.mos('p', 0, 1800, 'MP10', 'BD', 'AD', 'PE', 'VDDD', '2.4u', ng=2)
-s.mos('n', 0, 1900, 'MN10', 'BD', 'AD', 'NE', 'VSS', '1.2u', ng=2)
-s.mos('n', 0, 2000, 'MN9', 'NE', 'VBN_DL', 'VSS', 'VSS', '10u', '0.5u', 2)
+s.mos('p', 0, 1300, 'MP7', 'PD', 'VBP_DL', 'VDDD', 'VDDD', '20u', '0.5u', 2, 'dummy stage: tap 31 sees the same load as the others')
+s.mos('p', 0, 1400, 'MP8', 'AD', 'B[31]', 'PD', 'VDDD', '2.4u', ng=2, note='as MP2')
+s.mos('n', 0, 1500, 'MN8', 'AD', 'B[31]', 'ND', 'VSS', '1.2u', ng=2, note='as MN2')
+s.mos('n', 0, 1600, 'MN7', 'ND', 'VBN_DL', 'VSS', 'VSS', '10u', '0.5u', 2, 'as MN1')
+s.mos('p', 0, 1700, 'MP9', 'PE', 'VBP_DL', 'VDDD', 'VDDD', '20u', '0.5u', 2, 'as MP3')
+s.mos('p', 0, 1800, 'MP10', 'BD', 'AD', 'PE', 'VDDD', '2.4u', ng=2, note='as MP4')
+s.mos('n', 0, 1900, 'MN10', 'BD', 'AD', 'NE', 'VSS', '1.2u', ng=2, note='as MN4')
+s.mos('n', 0, 2000, 'MN9', 'NE', 'VBN_DL', 'VSS', 'VSS', '10u', '0.5u', 2, 'as MN3')
 s.write(f'{out}/delay_line.sch')
 write_symbol(f'{out}/delay_line.sym', order,
              {'IN': 'L', 'TAP[31:0]': 'R', 'VBN_DL': 'L', 'VBP_DL': 'L', 'VDDD': 'L', 'VSS': 'L'})
@@ -165,10 +165,10 @@ ports(s, order)
 s.note(-300, -660, 'every path: input inverter, then five levels of transmission-gate 2:1 and inverter')
 s.mos('p', 0, -300, 'MP1[31:0]', 'Y[31:0]', 'TAP[31:0]', 'VDDD', 'VDDD', '1u',
       note='input inverter: the same gate load on every tap, whatever SEL is')
-s.mos('n', 0, -200, 'MN1[31:0]', 'Y[31:0]', 'TAP[31:0]', 'VSS', 'VSS', '0.5u')
+s.mos('n', 0, -200, 'MN1[31:0]', 'Y[31:0]', 'TAP[31:0]', 'VSS', 'VSS', '0.5u', note='half MP1')
 s.mos('p', 0, -50, 'MP2[4:0]', 'SB[4:0]', 'SEL[4:0]', 'VDDD', 'VDDD', '2u',
       note='select complements; SEL is static while edges pass')
-s.mos('n', 0, 50, 'MN2[4:0]', 'SB[4:0]', 'SEL[4:0]', 'VSS', 'VSS', '1u')
+s.mos('n', 0, 50, 'MN2[4:0]', 'SB[4:0]', 'SEL[4:0]', 'VSS', 'VSS', '1u', note='half MP2')
 wires = ['1f', '2f', '4f', '8f']
 y = 200
 source = 'Y'
@@ -184,13 +184,13 @@ for level in range(5):
     s.note(-300, y - 60, f'level {level}: SEL[{level}] picks the odd input')
     s.mos('n', 0, y, f'MN{10 + 4 * level}{arr}', x, selb, even, 'VSS', '0.5u',
           note='transmission gates near minimum: they drive one inverter')
-    s.mos('p', 0, y + 100, f'MP{10 + 4 * level}{arr}', x, sel, even, 'VDDD', '1u')
-    s.mos('n', 0, y + 200, f'MN{11 + 4 * level}{arr}', x, sel, odd, 'VSS', '0.5u')
-    s.mos('p', 0, y + 300, f'MP{11 + 4 * level}{arr}', x, selb, odd, 'VDDD', '1u')
+    s.mos('p', 0, y + 100, f'MP{10 + 4 * level}{arr}', x, sel, even, 'VDDD', '1u', note='PMOS half of the gate, twice the NMOS')
+    s.mos('n', 0, y + 200, f'MN{11 + 4 * level}{arr}', x, sel, odd, 'VSS', '0.5u', note='odd input, as the even one')
+    s.mos('p', 0, y + 300, f'MP{11 + 4 * level}{arr}', x, selb, odd, 'VDDD', '1u', note='odd input, as the even one')
     if level < 4:
         nxt = f'Z{level}[{hi}:0]'
-        s.mos('p', 0, y + 400, f'MP{12 + 4 * level}{arr}', nxt, x, 'VDDD', 'VDDD', '1u')
-        s.mos('n', 0, y + 500, f'MN{12 + 4 * level}{arr}', nxt, x, 'VSS', 'VSS', '0.5u')
+        s.mos('p', 0, y + 400, f'MP{12 + 4 * level}{arr}', nxt, x, 'VDDD', 'VDDD', '1u', note='restoring inverter between levels')
+        s.mos('n', 0, y + 500, f'MN{12 + 4 * level}{arr}', nxt, x, 'VSS', 'VSS', '0.5u', note='half the PMOS')
         s.cap(0, y + 620, f'C{level + 1}{arr}', nxt, 'VSS', wires[level],
               f'wire to level {level + 1}, about {5 * 2 ** level} um')
         source = f'Z{level}'
@@ -198,7 +198,7 @@ for level in range(5):
     else:
         s.mos('p', 0, y + 400, 'MP30', 'OUT', x, 'VDDD', 'VDDD', '2u',
               note='drives the reset driver input and its wire')
-        s.mos('n', 0, y + 500, 'MN30', 'OUT', x, 'VSS', 'VSS', '1u')
+        s.mos('n', 0, y + 500, 'MN30', 'OUT', x, 'VSS', 'VSS', '1u', note='half MP30')
         s.cap(0, y + 620, 'C5', 'OUT', 'VSS', '4f', 'wire to the reset driver, about 20 um')
     count = n
 s.write(f'{out}/tap_mux.sch')
@@ -211,7 +211,7 @@ order = [('IN', 'in'), ('GATE', 'in'), ('ISO', 'in'), ('RST_G', 'out'), ('ISO_G'
 s = Sheet('reset driver and isolate gate logic')
 ports(s, order)
 s.mos('p', 0, -300, 'MP1', 'INB', 'IN', 'VDDD', 'VDDD', '3u', note='predriver for the output pair')
-s.mos('n', 0, -200, 'MN1', 'INB', 'IN', 'VSS', 'VSS', '1.5u')
+s.mos('n', 0, -200, 'MN1', 'INB', 'IN', 'VSS', 'VSS', '1.5u', note='half MP1')
 s.mos('p', 0, -50, 'MP2', 'RST_G', 'INB', 'VDDD', 'VDDD', '6u', ng=2,
       note='pull-up: RST_G rise closes the reset switch, no slew limit')
 s.mos('n', 0, 50, 'MN2', 'RST_G', 'INB', 'NL', 'VSS', '8u', ng=4,
@@ -222,15 +222,15 @@ s.cap(0, 300, 'C1', 'RST_G', 'VSS', '10f', 'wire to the reset switch gate, about
 s.note(-300, 420, 'ISO_G = ISO or (GATE and RST_G low)')
 s.mos('p', 0, 500, 'MP4', 'RL', 'RST_G', 'VDDD', 'VDDD', '0.3u',
       note='low trip point: ISO_G waits until RST_G is well below the reset switch threshold')
-s.mos('n', 0, 600, 'MN4', 'RL', 'RST_G', 'VSS', 'VSS', '1u')
+s.mos('n', 0, 600, 'MN4', 'RL', 'RST_G', 'VSS', 'VSS', '1u', note='strong pull-down; MP4 is weak, so ISO_G rises only after RST_G is low')
 s.mos('p', 0, 750, 'MP5', 'PY', 'ISO', 'VDDD', 'VDDD', '2u', note='AOI21: Y = not (GATE and RL or ISO)')
-s.mos('p', 0, 850, 'MP6', 'Y', 'GATE', 'PY', 'VDDD', '2u')
-s.mos('p', 0, 950, 'MP7', 'Y', 'RL', 'PY', 'VDDD', '2u')
-s.mos('n', 0, 1050, 'MN5', 'Y', 'GATE', 'NY', 'VSS', '1u')
-s.mos('n', 0, 1150, 'MN6', 'NY', 'RL', 'VSS', 'VSS', '1u')
-s.mos('n', 0, 1250, 'MN7', 'Y', 'ISO', 'VSS', 'VSS', '0.5u')
+s.mos('p', 0, 850, 'MP6', 'Y', 'GATE', 'PY', 'VDDD', '2u', note='stacked under MP5, same width')
+s.mos('p', 0, 950, 'MP7', 'Y', 'RL', 'PY', 'VDDD', '2u', note='as MP6')
+s.mos('n', 0, 1050, 'MN5', 'Y', 'GATE', 'NY', 'VSS', '1u', note='series pair, twice the single NMOS')
+s.mos('n', 0, 1150, 'MN6', 'NY', 'RL', 'VSS', 'VSS', '1u', note='as MN5')
+s.mos('n', 0, 1250, 'MN7', 'Y', 'ISO', 'VSS', 'VSS', '0.5u', note='single NMOS, minimum')
 s.mos('p', 0, 1400, 'MP8', 'ISO_G', 'Y', 'VDDD', 'VDDD', '2u', note='drives the isolate switch gate')
-s.mos('n', 0, 1500, 'MN8', 'ISO_G', 'Y', 'VSS', 'VSS', '1u')
+s.mos('n', 0, 1500, 'MN8', 'ISO_G', 'Y', 'VSS', 'VSS', '1u', note='half MP8')
 s.cap(0, 1650, 'C2', 'ISO_G', 'VSS', '10f', 'wire to the isolate switch gate, about 50 um')
 s.write(f'{out}/reset_driver.sch')
 write_symbol(f'{out}/reset_driver.sym', order,
