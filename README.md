@@ -122,7 +122,7 @@ them.
 
 | Folder | Contents |
 |---|---|
-| design/ | xschem leaf cells and symbols, the SPICE top level `isslume.spice` |
+| design/ | xschem leaf cells and symbols, the SPICE top level `isslume.spice`, and in design/generators the scripts that write the skew-path, amplifier and bias schematics (`make schematics`) |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, the sequencer include and the logic testbenches |
 | scripts/ | Tcl measurement, netlist, synthesis and power scripts |
