@@ -155,3 +155,57 @@ The power-down bench reads 5.5 uA at fast_hot against 2 uA, of which 5.3 uA
 is VDDD. The synthesised sequencer (339 standard cells) and the delay line
 leak that much at 85 C on the fast corner, against 0.4 uA in the plan's
 budget. No fix is in place yet.
+
+Sequencer power over its line
+-----------------------------
+
+With all six output flip-flops on the ungated 500 MHz clock the sequencer drew
+412 uA in OpenSTA. The output registers now take a gated clock that only
+passes the ticks holding an edge, and the window counter runs on the
+prescaled clock, which brought it to 237 uA.
+
+Setup at the slow corner
+------------------------
+
+Paths from the window counter to the output registers missed setup by up to
+0.24 ns at the slow Liberty corner. The output levels are now registered one
+tick ahead, and the busy flag moved onto the prescaled clock.
+
+Kit cell models in Icarus
+-------------------------
+
+The kit's Verilog cell models do not compile in Icarus (an ifnone with an
+edge-sensitive path). The netlist testbenches use a copy written at build time
+without the specify blocks, with the delayed_* nets replaced by the pins.
+
+Operating point of the active wake case
+---------------------------------------
+
+The wake case that starts powered, with PWRDN low from time zero, lost its
+operating point ("timestep too small"), because the sequencer's outputs start
+low and the nodesets did not hold against the initial condition on the
+summing node. Every wake case now starts from an operating point in
+power-down, and PWRDN is released at 20 ns where the case needs a running
+macro.
+
+Project includes left unexpanded in command benches
+---------------------------------------------------
+
+The command benches first expanded $ROOT only in their own deck, so the
+sequencer include still named $ROOT/build/rtl/sequencer_cosim.so, d_cosim
+failed to load it and the active run measured no window. They now inline every
+project include before expanding $ROOT.
+
+Gate-edge fit stopped by an overshoot
+-------------------------------------
+
+At slow_cold the held output undershoots past the laser edge before its final
+approach, so the derivative changes sign and the first fit had three tail
+points. The post script now fits the last run of the derivative that keeps
+one sign, treating slopes under 2 % of the largest as flat.
+
+Skew bench operating point at slow_cold
+---------------------------------------
+
+The skew bench's operating point came out NaN at slow_cold until
+.option rshunt=1e12 was added, which adds about 2 nA to each node.

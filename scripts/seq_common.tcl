@@ -48,3 +48,55 @@ proc functional_cells {folder} {
     close $target
     return [list [file join $models sg13g2_udp.v] $cells]
 }
+
+# Compiles TESTBENCH with the RTL, or with the synthesised netlist and the
+# kit's cells, runs it, and prints its count line under the figure's name:
+# FIGURE on the RTL, netlist_FIGURE on the netlist. Returns the count.
+proc run_testbench {testbench figure netlist plusargs} {
+    foreach tool {iverilog vvp} {
+        if {[auto_execok $tool] eq ""} {
+            fail "$tool is not on PATH"
+        }
+    }
+
+    set out build/seq
+    file mkdir $out
+    set stem [file rootname [file tail $testbench]]
+    if {$netlist} {
+        set design build/synth/sequencer.v
+        set name netlist_$figure
+        set image $out/${stem}_netlist.vvp
+        if {![file exists $design]} {
+            fail "missing $design (run the synthesis first)"
+        }
+        set sources [concat [list $design] [functional_cells $out]]
+    } else {
+        set name $figure
+        set image $out/$stem.vvp
+        set sources [list rtl/sequencer.sv]
+    }
+    foreach path [concat $sources [list $testbench]] {
+        if {![file exists $path]} {
+            fail "missing $path"
+        }
+    }
+
+    # compile and run
+    file delete $image
+    run iverilog -g2012 -o $image {*}$sources $testbench
+    set output [run vvp -n $image {*}$plusargs]
+
+    set count ""
+    foreach line [split $output \n] {
+        if {[regexp "^$figure = (\\d+)\$" $line -> number]} {
+            set count $number
+        } elseif {$line ne ""} {
+            puts $line
+        }
+    }
+    if {$count eq ""} {
+        fail "$testbench printed no $figure line"
+    }
+    puts "$name = $count"
+    return $count
+}

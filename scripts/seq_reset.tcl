@@ -17,50 +17,7 @@ foreach argument $argv {
     }
 }
 
-foreach tool {iverilog vvp} {
-    if {[auto_execok $tool] eq ""} {
-        fail "$tool is not on PATH"
-    }
-}
-
-set out build/seq
-file mkdir $out
-if {$netlist} {
-    set design build/synth/sequencer.v
-    set figure netlist_unknown_outputs
-    set image $out/seq_reset_tb_netlist.vvp
-    if {![file exists $design]} {
-        fail "missing $design (run the synthesis first)"
-    }
-    set sources [concat [list $design] [functional_cells $out]]
-} else {
-    set figure unknown_outputs
-    set image $out/seq_reset_tb.vvp
-    set sources [list rtl/sequencer.sv]
-}
-foreach path [concat $sources [list bench/seq_reset_tb.sv]] {
-    if {![file exists $path]} {
-        fail "missing $path"
-    }
-}
-
-# compile and run
-file delete $image
-run iverilog -g2012 -o $image {*}$sources bench/seq_reset_tb.sv
-set output [run vvp -n $image]
-
-set count ""
-foreach line [split $output \n] {
-    if {[regexp {^unknown_outputs = (\d+)$} $line -> number]} {
-        set count $number
-    } elseif {$line ne ""} {
-        puts $line
-    }
-}
-if {$count eq ""} {
-    fail "the reset test printed no unknown_outputs line"
-}
-puts "$figure = $count"
+set count [run_testbench bench/seq_reset_tb.sv unknown_outputs $netlist {}]
 if {$strict && $count != 0} {
     exit 1
 }
