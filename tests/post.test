@@ -180,4 +180,41 @@ test typ-missing-window {one sample instead of two fails} -body {
     list $status [string match {*expected 2 held samples*} $output]
 } -result {1 1}
 
+# skew
+
+proc skew_delays {changes} {
+    set delays {}
+    set delay 800e-12
+    for {set code 0} {$code < 32} {incr code} {
+        lappend delays $delay
+        set step 90e-12
+        if {[dict exists $changes $code]} {
+            set step [dict get $changes $code]
+        }
+        set delay [expr {$delay + $step}]
+    }
+    return $delays
+}
+
+test skew-steps {the smallest and largest steps and the range come out as built} -body {
+    set folder [fresh skew]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {9 60e-12 20 130e-12}]]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [figure $output step_min_ps] [figure $output step_max_ps] [figure $output range_ps]
+} -result {0 60.00 130.00 2800.0}
+
+test skew-non-monotonic {a code that comes earlier than the one before shows as a negative step} -body {
+    set folder [fresh skew_back]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {15 -40e-12}]]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [figure $output step_min_ps]
+} -result {0 -40.00}
+
+test skew-missing-code {a record with 31 codes fails} -body {
+    set folder [fresh skew_short]
+    postcase::write [file join $folder skew.raw] [postcase::skew [lrange [skew_delays {}] 0 30]]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [string match {*expected one fall for each of 32 codes*} $output]
+} -result {1 1}
+
 removeDirectory post_scratch

@@ -90,6 +90,20 @@ proc postcase::held_series {values {releases {}}} {
     return [record [expr {$index * 1e-6}] 20e-9 $edges]
 }
 
+# Skew record: one 7 ns slot a code, IN falling 1 ns into it and RST_G
+# falling the given delay later, both back up 2 ns after that.
+proc postcase::skew {delays} {
+    set edges [dict create v(in) {1.2} v(rst_g) {1.2}]
+    set index 0
+    foreach delay $delays {
+        set fall [expr {$index * 7e-9 + 1e-9}]
+        dict lappend edges v(in) [list $fall 0] [list [expr {$fall + 2e-9}] 1.2]
+        dict lappend edges v(rst_g) [list [expr {$fall + $delay}] 0] [list [expr {$fall + 2e-9 + $delay}] 1.2]
+        incr index
+    }
+    return [record [expr {$index * 7e-9}] 1e-9 $edges]
+}
+
 proc postcase::write {path recordData} {
     lassign $recordData times columns
     set names [list time {*}[dict keys $columns]]
