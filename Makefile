@@ -35,10 +35,3 @@ typ:
 	@$(TCLSH) scripts/typ.tcl -check '$(SKEW)'
 	@$(MAKE) --no-print-directory all
 	@$(TCLSH) scripts/typ.tcl '$(SKEW)'
-
-# The leaf schematics below are written by scripts in design/generators; the
-# front end is drawn by hand.
-.PHONY: schematics
-schematics:
-	python3 design/generators/skew_path.py design
-	python3 design/generators/amplifier_bias.py design

@@ -10,6 +10,7 @@ isslume active current over two whole lit windows
 
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/adc_input.inc
 .include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 

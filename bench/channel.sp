@@ -16,6 +16,7 @@ isslume whole channel: 15 ns fluorescence at COARSE 8 and 16 after a dark window
 
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/adc_input.inc
 .include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 
@@ -39,9 +40,9 @@ vfluor_enable fluor_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7
 
 .control
 set num_threads=1
-save v(out) v(seq_hold)
+save v(adc) v(seq_hold)
 tran 1n 3.5u
-write channel.raw v(out) v(seq_hold)
+write channel.raw v(adc) v(seq_hold)
 .endc
 
 .end

@@ -1,6 +1,7 @@
 * bench surroundings of the whole channel
 * expects .param fluor_peak, the nets laser_enable and fluor_enable (0 or 1)
-* and the laser's drive laser_drive (0 to 1), from bench/laser_driver.inc or the deck
+* and the laser's drive laser_drive (0 to 1), from bench/laser_driver.inc or the deck;
+* the deck includes bench/adc_input.inc too
 
 * supplies
 vdda_src vdda 0 {vdd}
@@ -32,9 +33,8 @@ cjunction pd_junction 0 1p
 rseries pd_junction pd 200
 xpd_wire pd 0 cparasitic C=240f
 
-* ADC sampling switch and its 1 pF
-xadc_switch out seq_hold adc 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xadc_cap adc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+* ADC input, from bench/adc_input.inc
+xadc out seq_hold adc vddd 0 adc_input
 
 * operating point: the sequencer's outputs start low, which leaves these nodes
 * of the macro (instance xdut) with no DC path until the switches are parked

@@ -16,6 +16,7 @@ isslume gate edge: skew stepped across a 100 ps laser fall
 .param fluor_peak=0
 
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/adc_input.inc
 
 * macro blocks below the tap mux
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
@@ -53,9 +54,9 @@ vfluor_enable fluor_enable 0 0
 
 .control
 set num_threads=1
-save v(out) v(seq_hold) v(rst_g) v(laser_drive)
+save v(adc) v(seq_hold) v(rst_g) v(laser_drive)
 tran 1n 1.86u
-write gate_edge_c1.raw v(out) v(seq_hold) v(rst_g) v(laser_drive)
+write gate_edge_c1.raw v(adc) v(seq_hold) v(rst_g) v(laser_drive)
 .endc
 
 .end

@@ -15,6 +15,7 @@ isslume whole channel at one coarse skew, a dark window and a lit one
 
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/adc_input.inc
 .include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 
@@ -38,9 +39,9 @@ vfluor_enable fluor_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7
 
 .control
 set num_threads=1
-save v(out) v(seq_hold) v(seq_laser)
+save v(adc) v(seq_hold) v(seq_laser)
 tran 1n 2.8u
-write typ.raw v(out) v(seq_hold) v(seq_laser)
+write typ.raw v(adc) v(seq_hold) v(seq_laser)
 .endc
 
 .end

@@ -20,6 +20,7 @@ isslume wake-up: cold release, power-down during a full-scale integration, overl
 
 .include $ROOT/design/isslume.spice
 .include $ROOT/bench/channel_fixture.inc
+.include $ROOT/bench/adc_input.inc
 .include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 

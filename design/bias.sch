@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {bias distribution} -400 -460 0 0 0.4 0.4 {}
-T {written by design/generators, edit there} -400 -420 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -400 0 1 {name=p1 lab=IREF}
 C {ipin.sym} -400 -360 0 0 {name=p2 lab=PWRDN}
 C {opin.sym} -400 -320 0 0 {name=p3 lab=VBN}

@@ -5,7 +5,6 @@ V {}
 S {}
 E {}
 T {32:1 tap mux} -600 -700 0 0 0.4 0.4 {}
-T {written by design/generators, edit there} -600 -660 0 0 0.2 0.2 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=TAP[31:0]}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=SEL[4:0]}
 C {opin.sym} -600 -520 0 0 {name=p3 lab=OUT}

@@ -9,7 +9,7 @@ set lifetime 15e-9
 if {[catch {
     set folder [held::run_folder $argv]
     set raw [rawfile::read [file join $folder channel.raw]]
-    set samples [held::samples $raw v(seq_hold) v(out) 0.6]
+    set samples [held::samples $raw v(seq_hold) v(adc) 0.6]
     if {[llength $samples] != 3} {
         error "expected 3 held samples (dark, COARSE 8, COARSE 16), found [llength $samples]"
     }

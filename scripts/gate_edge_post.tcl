@@ -9,7 +9,7 @@ proc held_against_skew {raw vddd} {
     set times [rawfile::vector $raw time]
     set gates [measure::crossings $times [rawfile::vector $raw v(rst_g)] [expr {$vddd / 2}] fall]
     set lasers [measure::crossings $times [rawfile::vector $raw v(laser_drive)] 0.5 fall]
-    set samples [held::samples $raw v(seq_hold) v(out) [expr {$vddd / 2}]]
+    set samples [held::samples $raw v(seq_hold) v(adc) [expr {$vddd / 2}]]
     set count [llength $samples]
     if {[llength $gates] != $count || [llength $lasers] != $count || $count < 3} {
         error "windows disagree: $count held samples, [llength $gates] RST_G falls, [llength $lasers] laser falls"

@@ -1,6 +1,6 @@
 namespace eval held {}
 
-# OUT at each fall of HOLD, the ADC's sampling instant: a list of {time volts}.
+# The ADC's sample at each fall of HOLD: a list of {time volts}.
 proc held::samples {raw hold out level} {
     set times [rawfile::vector $raw time]
     set holdValues [rawfile::vector $raw $hold]

@@ -6,7 +6,7 @@ foreach library {rawfile measure held} {
 if {[catch {
     set folder [held::run_folder $argv]
     set raw [rawfile::read [file join $folder typ.raw]]
-    set samples [held::samples $raw v(seq_hold) v(out) 0.6]
+    set samples [held::samples $raw v(seq_hold) v(adc) 0.6]
     if {[llength $samples] != 2} {
         error "expected 2 held samples (dark, lit), found [llength $samples]"
     }

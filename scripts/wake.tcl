@@ -11,9 +11,9 @@ proc fail {message} {
 }
 
 set cases {
-    cold     {cold=1 overload=0} 2.55u wake_cold.raw {v(out) v(seq_hold) v(released)}
-    pwrdn    {cold=0 overload=0} 3.85u wake_pwrdn.raw {v(out) v(seq_hold) v(released)}
-    overload {cold=0 overload=1} 3.5u overload.raw {v(out) v(seq_hold)}
+    cold     {cold=1 overload=0} 2.55u wake_cold.raw {v(adc) v(seq_hold) v(released)}
+    pwrdn    {cold=0 overload=0} 3.85u wake_pwrdn.raw {v(adc) v(seq_hold) v(released)}
+    overload {cold=0 overload=1} 3.5u overload.raw {v(adc) v(seq_hold)}
 }
 
 if {[catch {

@@ -15,7 +15,7 @@ proc wake_times {raw tolerance} {
     if {[llength $releases] == 0} {
         error "no release found"
     }
-    set samples [held::samples $raw v(seq_hold) v(out) 0.6]
+    set samples [held::samples $raw v(seq_hold) v(adc) 0.6]
     set result {}
     foreach release $releases next [concat [lrange $releases 1 end] Inf] {
         set segment {}
@@ -58,7 +58,7 @@ if {[catch {
     }
 
     # a dark window after an overload, against the dark window that follows it
-    set samples [held::samples [rawfile::read [file join $folder overload.raw]] v(seq_hold) v(out) 0.6]
+    set samples [held::samples [rawfile::read [file join $folder overload.raw]] v(seq_hold) v(adc) 0.6]
     if {[llength $samples] != 3} {
         error "overload.raw has [llength $samples] samples, expected 3 (overload, dark, dark)"
     }

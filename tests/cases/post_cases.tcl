@@ -49,7 +49,7 @@ proc postcase::record {stop step edges} {
 # while the laser is on.
 proc postcase::gate_edge {tau skews {early 0}} {
     set window 60e-9
-    set edges [dict create v(out) {0.3} v(seq_hold) {0} v(rst_g) {1.2} v(laser_drive) {0}]
+    set edges [dict create v(adc) {0.3} v(seq_hold) {0} v(rst_g) {1.2} v(laser_drive) {0}]
     set index 0
     foreach skew $skews {
         set start [expr {$index * $window}]
@@ -65,7 +65,7 @@ proc postcase::gate_edge {tau skews {early 0}} {
         }
         dict lappend edges v(laser_drive) [list [expr {$start + 6e-9}] 1] [list $laserFall 0]
         dict lappend edges v(rst_g) [list [expr {$laserFall + $skew}] 0] [list [expr {$start + 48e-9}] 1.2]
-        dict lappend edges v(out) [list [expr {$start + 45e-9}] $held]
+        dict lappend edges v(adc) [list [expr {$start + 45e-9}] $held]
         dict lappend edges v(seq_hold) [list [expr {$start + 46e-9}] 1.2] [list [expr {$start + 50e-9}] 0]
         incr index
     }
@@ -74,11 +74,11 @@ proc postcase::gate_edge {tau skews {early 0}} {
 
 # Held samples at given values, one a microsecond, HOLD falling at 0.6 us of each.
 proc postcase::held_series {values {releases {}}} {
-    set edges [dict create v(out) {0.3} v(seq_hold) {0} v(released) {0}]
+    set edges [dict create v(adc) {0.3} v(seq_hold) {0} v(released) {0}]
     set index 0
     foreach value $values {
         set start [expr {$index * 1e-6}]
-        dict lappend edges v(out) [list [expr {$start + 0.5e-6}] $value]
+        dict lappend edges v(adc) [list [expr {$start + 0.5e-6}] $value]
         dict lappend edges v(seq_hold) [list [expr {$start + 0.5e-6}] 1.2] [list [expr {$start + 0.6e-6}] 0]
         incr index
     }
