@@ -1,0 +1,3 @@
+.PHONY: crossings
+crossings: all
+	$(TCLSH) scripts/crossings.tcl

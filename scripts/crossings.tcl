@@ -1,0 +1,132 @@
+# The crossings of one bench run one after the other, because every run of a
+# bench empties its run folder. Different benches run side by side.
+
+set config bench/crossings.toml
+set crossings {slow_cold ff_low_hot ss_passives_bcs ff_passives_wcs}
+set crossingText {
+    slow_cold       {ss, 1.08 V, 0 C}
+    ff_low_hot      {ff, 1.08 V, 85 C}
+    ss_passives_bcs {ss, 1.08 V, 0 C, res and cap bcs}
+    ff_passives_wcs {ff, 1.32 V, 85 C, res and cap wcs}
+}
+set blocks {
+    front_end     gate_edge
+    delay_line    skew
+    tap_mux       skew
+    reset_driver  skew
+    amplifier     stability
+    amplifier     inl
+    bias          startup
+    supply_switch powerdown
+}
+set logFolder build/crossings
+
+# one bench at its crossings, one after the other
+proc bench_script {bench crossings} {
+    global config logFolder
+    set lines {}
+    foreach crossing $crossings {
+        lappend lines "signoff sim $config $bench --corner $crossing > $logFolder/$bench.$crossing.log 2>&1\
+            || echo failed > $logFolder/$bench.$crossing.failed"
+    }
+    return [join $lines \n]
+}
+
+# verdicts: signoff's 'row NAME, VERDICT: FIGURE' lines, or the figures alone
+proc verdicts {log bench crossing} {
+    set result {}
+    foreach line [split $log \n] {
+        if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row verdict figure]} {
+            regsub { at [a-z_]+(;.*)?$} $figure {} figure
+            lappend result [list $row $figure $verdict]
+        }
+    }
+    if {[llength $result] == 0} {
+        foreach line [split $log \n] {
+            if {[string match "$bench $crossing: *" $line]} {
+                lappend result [list "" [string range $line [string length "$bench $crossing: "] end] \
+                    "no row at this crossing, figures only"]
+            }
+        }
+    }
+    return $result
+}
+
+file mkdir $logFolder
+foreach file [glob -nocomplain $logFolder/*] {
+    file delete $file
+}
+set benches {}
+foreach {block bench} $blocks {
+    if {$bench ni $benches} {
+        lappend benches $bench
+    }
+}
+set pipes {}
+foreach bench $benches {
+    puts "crossings: $bench at [join $crossings {, }]"
+    lappend pipes [open [list |sh -c [bench_script $bench $crossings]] r]
+}
+foreach pipe $pipes {
+    close $pipe
+}
+
+set failures 0
+set rows {}
+foreach {block bench} $blocks {
+    foreach crossing $crossings {
+        set logFile $logFolder/$bench.$crossing.log
+        set log ""
+        if {[file exists $logFile]} {
+            set channel [open $logFile]
+            set log [read $channel]
+            close $channel
+        }
+        set found [verdicts $log $bench $crossing]
+        if {[file exists $logFolder/$bench.$crossing.failed] || [llength $found] == 0} {
+            incr failures
+            set found [list [list "" "" "run failed, see $logFile"]]
+        }
+        foreach item $found {
+            lassign $item row figure verdict
+            lappend rows [list $block $bench [dict get $crossingText $crossing] $row $figure $verdict]
+        }
+    }
+}
+
+# reStructuredText table
+proc rst_table {header rows} {
+    set widths {}
+    foreach cell $header {
+        lappend widths [string length $cell]
+    }
+    foreach row $rows {
+        set index 0
+        foreach cell $row {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule [string trimright [join [lmap cell $header width $widths {format %-*s $width $cell}] "  "]] $rule]
+    foreach row $rows {
+        set cells [lmap cell $row width $widths {format %-*s $width [expr {$cell eq "" ? "none" : $cell}]}]
+        lappend lines [string trimright [join $cells "  "]]
+    }
+    lappend lines $rule
+    return [join $lines \n]
+}
+
+set channel [open doc/crossings.rst w]
+puts $channel "Crossings\n=========\n"
+puts $channel "Each block's shortest bench was run once at the crossings that the\
+specification's ranges allow beyond the three sign-off corners: slow and cold\
+(the corner slow_cold), fast and hot at the low supply, and each process corner\
+with the passives of the other extreme. The verdicts are those that\
+``signoff sim`` prints for the specification's rows, on the netlists that\
+sign-off simulates. This file\
+is written by ``make crossings`` (scripts/crossings.tcl) and is not part of CI.\n"
+puts $channel [rst_table {Block Bench Crossing Row Figure Verdict} $rows]
+close $channel
+puts "crossings: doc/crossings.rst written, $failures runs failed"
+exit [expr {$failures > 0}]
