@@ -125,11 +125,146 @@ from the second reading.
        on the routed netlist with extracted parasitics waits for the flow.
      - active bench; the routed-netlist figure is on the pending list
 
-Change found in simulation
---------------------------
+Later changes of the plan
+-------------------------
 
-The first whole-channel run showed that resetting INT while the amplifier
-was still in amplify left a memory of the previous window (see the design
-failure notes). AZ now rises at 301 + C, one cycle after the ADC samples and
-before ISO rises, instead of at 329 + C. This changes the window of the plan
-and has not had an independent review yet, which is listed as open.
+Each change of the architecture after design had started was read by one
+reviewer who had only the requirements and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - AZ moved from 329 + C to 301 + C, one cycle after the ADC's sample, so
+       that INT is reset with the OTA in unity feedback. Edge order, switch
+       kick, auto-zero time at COARSE 0 and 127, stability with AZ and ISO
+       high together, the noise interval and wake were worked through, and no
+       failing case was found. From the AZ rise on, OUT is pulled towards
+       VCM, so the ADC must open its switch soon after HOLD falls.
+     - none
+     - The HOLD pin requires the ADC to open its switch within 1.5 ns of
+       HOLD's fall.
+     - datasheet, Pins; channel bench with the ADC's sampling gate
+   * - P1
+     - Once the logic sits on VDDL behind a header, a short power-down leaves
+       VDDL above 1.0 V at fast_hot, so a bench that never starts from a
+       collapsed rail misses the in-rush, the ramp from 0 V and registers
+       coming up under the park.
+     - serious
+     - A wake case starts in power-down with VDDL at 0 V at every corner and
+       COARSE 127, and VDDL carries the sequencer's charge per cycle as a
+       bench current, in the skew bench too.
+     - wake and skew benches
+   * - P2
+     - The wake budget left out COARSE and the park's release delay. The
+       first sample comes 1.400 us plus 2C ns after the park's release, so a
+       0.4 us release delay breaks 2 us from COARSE 98 up.
+     - moderate
+     - The VDDL ramp and the release delay together get 300 ns at slow_cold,
+       and the wake bench runs at COARSE 127.
+     - wake bench
+
+Review of the first cut
+-----------------------
+
+The first cut of every block was read against the requirements with the
+corner runs of that cut in hand. Each finding is kept below with the bench or
+run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Power-down drew 5.54 uA at fast_hot against 2 uA. The synthesised
+       sequencer alone leaks 2.15 uA there, so no sizing could meet the row.
+     - serious
+     - The sequencer, delay line and tap mux run on VDDL behind a
+       long-channel PMOS header. The reset driver forces RST_G and ISO_G high
+       from PWRDN, standard-cell isolation gates on VDDD hold LASER, HOLD and
+       READY low, AZ is gated with PWRDN in the amplifier, and the
+       sequencer's park is released once VDDL has settled.
+     - powerdown bench, which prints VDDA, IREF, the header and the VDDD
+       parts apart
+   * - C2
+     - Every bench sampled OUT through an NMOS-only switch that barely
+       conducts at OUT = 0.72 V at slow_cold, and held figures were read on
+       OUT, not on the ADC's capacitor.
+     - serious
+     - The ADC's input is a CMOS sampling gate whose 1 pF settles to 0.01 %
+       within HOLD's 100 ns over the whole OUT range at slow_cold (5.4 kohm
+       at worst). Every held figure is read on that capacitor at HOLD's fall.
+     - every bench with an ADC load
+   * - C3
+     - The largest fine-skew step read 143 ps at slow_cold and the step
+       spread by 1.7 over the corners, because each edge was set by the
+       switch devices and not by the starving current. The skew bench took
+       11 CPU minutes a run.
+     - moderate
+     - Every edge is limited by its starving device into a defined stage
+       load, so the step follows the IREF-derived current. The bench runs the
+       line on VDDL behind the header.
+     - skew bench at every corner and over 8 mismatch samples
+   * - C4
+     - Read noise reached 90.7 uV at fast_hot, with 73 uV from the amplifier
+       and the ADC against a budget of 55 uV. The OTA's top sources and bottom
+       mirrors ran near weak inversion.
+     - moderate
+     - The sources and mirrors were resized for lower transconductance per
+       current, and the noise bench prints the largest device contributions.
+     - noise bench at every corner
+   * - C5
+     - The phase margin read 57.9 degrees at slow_cold against 60, at a high
+       OUT where the bench's ADC switch barely conducted.
+     - moderate
+     - The OTA was recompensated with the CMOS ADC load, in auto-zero and in
+       amplify at both ends of the OUT range.
+     - stability bench at every corner, on the extracted amplifier
+   * - C6
+     - INL was found with a slow constant current, while the real signal is a
+       15 ns decay whose leading edge makes the OTA slew. OUT dipped about
+       100 mV below VREF at the gate opening and reached -0.19 V after a
+       tenfold overload.
+     - serious
+     - The inl bench adds a full-scale case with the 15 ns decay at the
+       earliest skew, takes the worse case, and prints the extremes of OUT,
+       the summing node and INT.
+     - inl bench at every corner
+   * - C7
+     - The gate_edge, channel and stability benches reached their operating
+       point only through ngspice's transient fallback.
+     - moderate
+     - Nodesets that match the parked state.
+     - signoff's run logs of those benches
+   * - C8
+     - The whole-channel decks run at reltol 1e-3 and were never compared
+       with 1e-4.
+     - moderate
+     - The first two windows of the channel deck were run at both settings
+       once and compared on the held output.
+     - design failure notes, simulator accuracy
+   * - C9
+     - The leaf schematics were written by scripts, which made those scripts
+       the sources.
+     - style
+     - The scripts were removed and the schematics are the sources.
+     - design/ holds no schematic writer
+   * - C10
+     - The wake row read 2.419 us at slow_cold and fast_hot, and the wake
+       bench never started from a collapsed VDDL or at COARSE 127.
+     - serious
+     - See the design failure notes for the cause. The wake bench runs at
+       COARSE 127 and starts one case from VDDL at 0 V with the OTA's
+       inverting input at 0 V.
+     - wake bench at every corner

@@ -1,3 +1,0 @@
-.PHONY: crossings
-crossings: all
-	$(TCLSH) scripts/crossings.tcl
