@@ -21,7 +21,14 @@ test:
 	@mkdir -p build/tests
 	$(TCLSH) tests/all.tcl | tee build/tests/summary
 
+# every configuration in signoff/, each run whole even when one before it fails
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the three corners and the mismatch rows of the whole macro
+.PHONY: corners
+corners: all
 	signoff run signoff/isslume.toml
 
 check: all test signoff
