@@ -7,7 +7,7 @@ foreach library {spicedeck rawfile measure held} {
 }
 
 set fullScale 0.4
-set stop 2.4u
+set stop 2.6u
 set vectors {v(adc) v(seq_hold)}
 
 if {[catch {
