@@ -209,3 +209,16 @@ Skew bench operating point at slow_cold
 
 The skew bench's operating point came out NaN at slow_cold until
 .option rshunt=1e12 was added, which adds about 2 nA to each node.
+
+ADC switch that barely conducted
+--------------------------------
+
+The benches modelled the ADC's input as an NMOS switch of 2 um / 0.13 um with
+its gate at VDDD. At slow_cold, with OUT at 0.72 V, that switch had under
+0.4 V of gate drive and barely conducted, so the held figures were read on
+OUT instead of on the capacitor that the ADC converts, and the stability bench
+lost its phase margin at the top of the range. The ADC's input is now a CMOS
+sampling gate (NMOS 6 um, PMOS 12 um, both 0.13 um) whose worst on-resistance
+at slow_cold is 5.4 kohm near OUT = 0.55 V, so its 1 pF settles to 0.01 %
+well within HOLD's 100 ns, and every held figure is read on that capacitor at
+HOLD's fall.
