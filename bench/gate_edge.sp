@@ -29,11 +29,15 @@ xw_int int 0 cparasitic C=20f
 xw_out out 0 cparasitic C=40f
 
 * sequencer and tap mux stand-in
+* ISO starts high, as the sequencer parks it, so INT has a DC path at the
+* operating point.
 vpwrdn pwrdn 0 0
 vrst rst_source 0 pulse({vddd} 0 {release} 50p 50p 20n {window})
 vgate gate_source 0 pulse(0 {vddd} {release - 1n} 50p 50p 21n {window})
 vhold hold_source 0 pulse(0 {vddd} {release + 21n} 50p 50p 3n {window})
-viso iso_source 0 pulse(0 {vddd} {release + 26n} 50p 50p 20n {window})
+viso iso_window 0 pulse(0 {vddd} {release + 26n} 50p 50p 20n {window})
+vpark iso_park 0 pwl(0 {vddd} 5n {vddd} 5.05n 0)
+biso iso_source 0 v = max(v(iso_window), v(iso_park))
 vaz az_source 0 pulse({vddd} 0 {release - 10n} 50p 50p 36n {window})
 xbuf_rst rst_delayed rst_source vddd 0 sg13g2_buf_2
 xbuf_gate seq_gate gate_source vddd 0 sg13g2_buf_2
