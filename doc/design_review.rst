@@ -169,6 +169,39 @@ reviewer who had only the requirements and the plan.
      - The VDDL ramp and the release delay together get 300 ns at slow_cold,
        and the wake bench runs at COARSE 127.
      - wake bench
+   * - W1
+     - INT's dark reset (ISO high), from 303 + C to 327 + C in the first
+       cut, now runs from 303 + C to cycle 490 of every window. Edge order at COARSE 0,
+       1, 126 and 127, the floating time of INT and PD, the reset's kT/C, the
+       VRST noise weighting and the active current were worked through, and
+       no failing case was found. The shortest reset is 120 ns at COARSE 127.
+     - none
+     - None needed.
+     - wake bench, overload case at COARSE 127
+   * - W2
+     - In the wake count AZ rises at count 100 instead of 200 and ISO stays
+       high to count 390 instead of 299. The timeline against the wake row,
+       AZ before the bias has settled with the inverting input at 0 V, and the
+       currents were worked through, and no failing case was found.
+     - none
+     - None needed.
+     - wake bench, cold case with VDDL and the inverting input at 0 V
+   * - W3
+     - HOLD rises at 200 + C instead of 250 + C, so the ADC's capacitor is
+       connected while GATE is still open and OUT has 100 ns more to recover
+       from the capacitor's old charge. HOLD then no longer means that OUT is
+       valid. An ADC that acted on HOLD's rise would be off by up to the
+       isolate pedestal (20 mV at OUT, 5 % of the span). The ADC's time to
+       convert falls from 900 ns to 800 ns, and the new state with the
+       isolate closed and the ADC's gate on OUT lowers the feedback factor to
+       about 0.585.
+     - moderate
+     - HOLD is defined as the ADC's tracking phase: the ADC samples only at
+       HOLD's fall, and OUT is not valid before it. The datasheet states the
+       800 ns conversion window. The bench's ADC gate settles to 0.01 % from
+       GATE's fall to HOLD's fall (104 ns) at slow_cold.
+     - datasheet, Pins and window timing; channel and wake benches read the
+       ADC's capacitor at HOLD's fall
 
 Review of the first cut
 -----------------------
