@@ -15,7 +15,7 @@ module seq_reset_tb;
     bit checking = 0;
 
     sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .PWRDN(pwrdn), .COARSE(coarse_in), .FINE_IN(fine_in),
+        .CLK(clk), .PARK_N(rst_n & ~pwrdn), .COARSE(coarse_in), .FINE_IN(fine_in),
         .LASER(laser), .RST(rst), .AZ(az), .GATE(gate), .ISO(iso), .HOLD(hold),
         .FINE(fine), .READY(ready)
     );

@@ -2,8 +2,7 @@
 
 module sequencer (
     input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       PWRDN,
+    input  logic       PARK_N,
     input  logic [6:0] COARSE,
     input  logic [4:0] FINE_IN,
     output logic       LASER,
@@ -21,7 +20,6 @@ module sequencer (
     localparam logic [5:0] PARKED = 6'b010010;
     localparam logic [5:0] WINDOW_START = 6'b111000;
 
-    logic park_n;
     logic armed;
     logic run;
     logic clk_sync;
@@ -69,14 +67,15 @@ module sequencer (
     endfunction
 
     // park and release synchroniser
-    // Assertion parks every register at once. Release passes two flip-flops,
-    // whose clock stops once run is high, so they cost nothing in a window.
-    assign park_n = RST_N & ~PWRDN;
+    // PARK_N joins RST_N and PWRDN in the supply switch, which releases it
+    // only once the logic rail is up. Assertion parks every register at once.
+    // Release passes two flip-flops, whose clock stops once run is high, so
+    // they cost nothing in a window.
 
     sequencer_clock_gate gate_sync (.clock(CLK), .enable(~run), .gated(clk_sync));
 
-    always_ff @(posedge clk_sync or negedge park_n)
-        if (!park_n) begin
+    always_ff @(posedge clk_sync or negedge PARK_N)
+        if (!PARK_N) begin
             armed <= 1'b0;
             run <= 1'b0;
         end else begin

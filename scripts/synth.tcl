@@ -100,7 +100,7 @@ proc node {bit} {
     global bit_name label_bit
     switch -- $bit {
         0 {return VSS}
-        1 {return VDDD}
+        1 {return VDDL}
         x - z {fail "undriven or unknown bit in the netlist"}
     }
     if {[dict exists $bit_name $bit]} {
@@ -166,7 +166,7 @@ close $channel
 
 set ports {}
 set port_bits [dict get $module ports]
-foreach name {CLK RST_N PWRDN COARSE FINE_IN LASER RST AZ GATE ISO HOLD FINE READY} {
+foreach name {CLK PARK_N COARSE FINE_IN LASER RST AZ GATE ISO HOLD FINE READY} {
     if {![dict exists $port_bits $name]} {
         fail "port $name is missing from the netlist"
     }
@@ -183,7 +183,7 @@ foreach name {CLK RST_N PWRDN COARSE FINE_IN LASER RST AZ GATE ISO HOLD FINE REA
 }
 
 set lines [list "* sequencer, mapped to sg13g2_stdcell at typical" \
-    ".subckt sequencer_gates [join $ports] VDDD VSS"]
+    ".subckt sequencer_gates [join $ports] VDDL VSS"]
 foreach instance [lsort -dictionary [dict keys $cells]] {
     set cell [dict get $cells $instance]
     set type [dict get $cell type]
@@ -194,7 +194,7 @@ foreach instance [lsort -dictionary [dict keys $cells]] {
     set nodes {}
     foreach pin [dict get $pin_order $type] {
         switch -- $pin {
-            VDD {lappend nodes VDDD}
+            VDD {lappend nodes VDDL}
             VSS {lappend nodes VSS}
             default {
                 if {![dict exists $connections $pin]} {
