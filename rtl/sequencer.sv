@@ -19,6 +19,7 @@ module sequencer (
     localparam logic [6:0] WAKE_LAST = 7'd99;
     localparam logic [5:0] PARKED = 6'b010010;
     localparam logic [5:0] WINDOW_START = 6'b111000;
+    localparam logic [8:0] ISO_END = 9'd490;
 
     logic armed;
     logic run;
@@ -52,7 +53,7 @@ module sequencer (
                 n < c + 9'd148 || n >= c + 9'd248,
                 n < 9'd144 || n >= c + 9'd301,
                 n >= c + 9'd147 && n < c + 9'd248,
-                n >= c + 9'd303 && n < c + 9'd327,
+                n >= c + 9'd303 && n < ISO_END,
                 n >= c + 9'd250 && n < c + 9'd300};
     endfunction
 
@@ -174,7 +175,7 @@ module sequencer (
         rise_now[2] = phase == phase_before(skew + 9'd147);
         fall_now[2] = phase == phase_before(skew + 9'd248);
         rise_now[1] = phase == phase_before(skew + 9'd303);
-        fall_now[1] = phase == phase_before(READY ? skew + 9'd327 : 9'd300);
+        fall_now[1] = phase == phase_before(READY ? ISO_END : 9'd300);
         rise_now[0] = phase == phase_before(skew + 9'd250);
         fall_now[0] = phase == phase_before(skew + 9'd300);
     end
