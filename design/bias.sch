@@ -127,12 +127,12 @@ C {lab_pin.sym} -20 3600 0 0 {name=l70 lab=pdd_b}
 C {lab_pin.sym} 20 3630 0 1 {name=l71 lab=ddn}
 C {lab_pin.sym} 20 3600 0 1 {name=l72 lab=VSS}
 T {drain switch: the parked gate would otherwise draw current} 60 3560 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=MPDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 3830 0 1 {name=l73 lab=VBN_DL}
-C {lab_pin.sym} -20 3800 0 0 {name=l74 lab=pdd_b}
-C {lab_pin.sym} 20 3770 0 1 {name=l75 lab=VDDD}
-C {lab_pin.sym} 20 3800 0 1 {name=l76 lab=VDDD}
-T {park switch, minimum: leakage only} 60 3760 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3800 0 0 {name=MPDN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 3770 0 1 {name=l73 lab=VBN_DL}
+C {lab_pin.sym} -20 3800 0 0 {name=l74 lab=PWRDN}
+C {lab_pin.sym} 20 3830 0 1 {name=l75 lab=VSS}
+C {lab_pin.sym} 20 3800 0 1 {name=l76 lab=VSS}
+T {park switch to VSS, minimum: parked at VDDD, the line leaked 1.6 uA into the delay line's gates at fast_hot} 60 3760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 4000 0 0 {name=MDDN l=5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3970 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} -20 4000 0 0 {name=l78 lab=VBN_DL}
@@ -187,12 +187,12 @@ C {lab_pin.sym} -20 5600 0 0 {name=l110 lab=pdd_b}
 C {lab_pin.sym} 20 5630 0 1 {name=l111 lab=ddr}
 C {lab_pin.sym} 20 5600 0 1 {name=l112 lab=VSS}
 T {drain switch} 60 5560 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5800 0 0 {name=MPDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 5830 0 1 {name=l113 lab=VB_DRV}
-C {lab_pin.sym} -20 5800 0 0 {name=l114 lab=pdd_b}
-C {lab_pin.sym} 20 5770 0 1 {name=l115 lab=VDDD}
-C {lab_pin.sym} 20 5800 0 1 {name=l116 lab=VDDD}
-T {park switch, minimum: leakage only} 60 5760 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5800 0 0 {name=MPDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 5770 0 1 {name=l113 lab=VB_DRV}
+C {lab_pin.sym} -20 5800 0 0 {name=l114 lab=PWRDN}
+C {lab_pin.sym} 20 5830 0 1 {name=l115 lab=VSS}
+C {lab_pin.sym} 20 5800 0 1 {name=l116 lab=VSS}
+T {park switch to VSS, as MPDN} 60 5760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6000 0 0 {name=MDDR l=5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5970 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} -20 6000 0 0 {name=l118 lab=VB_DRV}
