@@ -14,9 +14,10 @@ isslume active current over two whole lit windows
 .include $ROOT/bench/laser_driver.inc
 .include $ROOT/bench/sequencer.inc
 
-xdut pd out vrst vref vcm iref pwrdn
-+ seq_rst seq_az seq_gate seq_iso seq_fine4 seq_fine3 seq_fine2 seq_fine1 seq_fine0
-+ vdda vddd vss isslume
+xdut pd out vrst vref vcm iref pwrdn seq_rst_n seq_laser seq_hold seq_ready
++ seq_park_n seq_laser_l seq_rst seq_az seq_gate seq_iso seq_hold_l seq_ready_l
++ seq_fine4 seq_fine3 seq_fine2 seq_fine1 seq_fine0
++ vdda vddd vddl vss isslume
 vground vss 0 0
 
 * pins
@@ -24,7 +25,6 @@ vrst_n seq_rst_n_source 0 pwl(0 0 20n 0 20.1n {vddd})
 rrst_n seq_rst_n_source seq_rst_n 100
 vpwrdn pwrdn_source 0 0
 rpwrdn pwrdn_source pwrdn 100
-rpwrdn_logic pwrdn seq_pwrdn 1
 vcoarse seq_coarse_code 0 12
 vfine seq_fine_code 0 0
 vlaser_enable laser_enable 0 1

@@ -20,7 +20,7 @@ isslume gate edge: skew stepped across a 100 ps laser fall
 
 * macro blocks below the tap mux
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
-xdriver rst_delayed seq_gate seq_iso rst_g iso_g vb_drv vddd 0 reset_driver
+xdriver rst_delayed seq_gate seq_iso pwrdn rst_g iso_g vb_drv vddd 0 reset_driver
 xfront pd int vrst rst_g iso_g 0 front_end
 xamp int out vcm vref seq_az pwrdn vbn vbp vcasn vcasp vdda 0 amplifier
 xw_rstg rst_g 0 cparasitic C=15f

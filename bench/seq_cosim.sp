@@ -3,9 +3,9 @@ sequencer under d_cosim, window timing at COARSE 12
 .param seq_coarse=12 seq_fine=5
 
 vsupply vddd 0 {vddd}
+vlogic vddl 0 {vddd}
 vground vss 0 0
-vrst_n seq_rst_n 0 pwl(0 0 20n 0 20.05n {vddd})
-vpwrdn seq_pwrdn 0 pwl(0 {vddd} 100n {vddd} 100.05n 0)
+vpark seq_park_n 0 pwl(0 0 100n 0 100.05n {vddd})
 vcoarse seq_coarse_code 0 {seq_coarse}
 vfine seq_fine_code 0 {seq_fine}
 
@@ -13,7 +13,7 @@ vfine seq_fine_code 0 {seq_fine}
 
 .control
 set num_threads=1
-save v(vddd) v(seq_laser) v(seq_rst) v(seq_ready) v(seq_pwrdn)
+save v(vddd) v(seq_laser_l) v(seq_rst) v(seq_ready_l) v(seq_park_n)
 tran 1n 3u
 
 let supply = v(vddd)[length(v(vddd)) - 1]
@@ -23,11 +23,11 @@ let half = supply / 2
 foreach name release laser_first laser_second rst_fall ready_rise
   let $name = -1
 end
-meas tran release when v(seq_pwrdn)=$&half fall=1
-meas tran laser_first when v(seq_laser)=$&half rise=1
-meas tran laser_second when v(seq_laser)=$&half rise=2
+meas tran release when v(seq_park_n)=$&half rise=1
+meas tran laser_first when v(seq_laser_l)=$&half rise=1
+meas tran laser_second when v(seq_laser_l)=$&half rise=2
 meas tran rst_fall when v(seq_rst)=$&half fall=1
-meas tran ready_rise when v(seq_ready)=$&half rise=1
+meas tran ready_rise when v(seq_ready_l)=$&half rise=1
 
 let failed = 0
 foreach name release laser_first laser_second rst_fall ready_rise

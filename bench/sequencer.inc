@@ -1,7 +1,8 @@
-* sequencer under d_cosim, with its output buffers
-* The deck drives seq_rst_n and seq_pwrdn as logic levels, seq_coarse_code
-* and seq_fine_code with the codes in volts (12 V for code 12), and supplies
-* the nodes vddd and vss.
+* sequencer under d_cosim, with its output buffers on VDDL
+* The macro drives seq_park_n. The deck drives seq_coarse_code and
+* seq_fine_code with the codes in volts (12 V for code 12) and supplies vddd
+* and vss. The buffers take the macro's logic rail vddl. seq_laser_l,
+* seq_hold_l and seq_ready_l go to the macro's isolation gates.
 
 * 500 MHz clock, event domain
 vseq_osc seq_osc 0 0
@@ -26,16 +27,16 @@ bseq_fine1 seq_fine_in1 0 v={vddd} * seq_bit(v(seq_fine_code), 2)
 bseq_fine0 seq_fine_in0 0 v={vddd} * seq_bit(v(seq_fine_code), 1)
 
 * inputs to the event domain
-aseq_inputs [seq_rst_n seq_pwrdn seq_coarse6 seq_coarse5 seq_coarse4 seq_coarse3 seq_coarse2
+aseq_inputs [seq_park_n seq_coarse6 seq_coarse5 seq_coarse4 seq_coarse3 seq_coarse2
 + seq_coarse1 seq_coarse0 seq_fine_in4 seq_fine_in3 seq_fine_in2 seq_fine_in1 seq_fine_in0]
-+ [seq_rst_n_d seq_pwrdn_d seq_coarse6_d seq_coarse5_d seq_coarse4_d seq_coarse3_d seq_coarse2_d
++ [seq_park_n_d seq_coarse6_d seq_coarse5_d seq_coarse4_d seq_coarse3_d seq_coarse2_d
 + seq_coarse1_d seq_coarse0_d seq_fine_in4_d seq_fine_in3_d seq_fine_in2_d seq_fine_in1_d
 + seq_fine_in0_d] seq_input_bridge
 .model seq_input_bridge adc_bridge in_low={0.5 * vddd} in_high={0.5 * vddd}
 + rise_delay=50p fall_delay=50p
 
-* logic, Icarus through d_cosim
-aseq_logic [seq_clk seq_rst_n_d seq_pwrdn_d seq_coarse6_d seq_coarse5_d seq_coarse4_d
+* logic, Verilator build through d_cosim
+aseq_logic [seq_clk seq_park_n_d seq_coarse6_d seq_coarse5_d seq_coarse4_d
 + seq_coarse3_d seq_coarse2_d seq_coarse1_d seq_coarse0_d seq_fine_in4_d seq_fine_in3_d
 + seq_fine_in2_d seq_fine_in1_d seq_fine_in0_d]
 + [seq_laser_d seq_rst_d seq_az_d seq_gate_d seq_iso_d seq_hold_d seq_fine4_d seq_fine3_d
@@ -51,16 +52,16 @@ aseq_outputs [seq_laser_d seq_rst_d seq_az_d seq_gate_d seq_iso_d seq_hold_d seq
 .model seq_output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={0.5 * vddd}
 + t_rise=50p t_fall=50p
 
-* output buffers on VDDD
-xseq_laser seq_laser seq_laser_a vddd vss sg13g2_buf_2
-xseq_rst seq_rst seq_rst_a vddd vss sg13g2_buf_2
-xseq_az seq_az seq_az_a vddd vss sg13g2_buf_2
-xseq_gate seq_gate seq_gate_a vddd vss sg13g2_buf_2
-xseq_iso seq_iso seq_iso_a vddd vss sg13g2_buf_2
-xseq_hold seq_hold seq_hold_a vddd vss sg13g2_buf_2
-xseq_fine4 seq_fine4 seq_fine4_a vddd vss sg13g2_buf_2
-xseq_fine3 seq_fine3 seq_fine3_a vddd vss sg13g2_buf_2
-xseq_fine2 seq_fine2 seq_fine2_a vddd vss sg13g2_buf_2
-xseq_fine1 seq_fine1 seq_fine1_a vddd vss sg13g2_buf_2
-xseq_fine0 seq_fine0 seq_fine0_a vddd vss sg13g2_buf_2
-xseq_ready seq_ready seq_ready_a vddd vss sg13g2_buf_2
+* output buffers on VDDL
+xseq_laser seq_laser_l seq_laser_a vddl vss sg13g2_buf_2
+xseq_rst seq_rst seq_rst_a vddl vss sg13g2_buf_2
+xseq_az seq_az seq_az_a vddl vss sg13g2_buf_2
+xseq_gate seq_gate seq_gate_a vddl vss sg13g2_buf_2
+xseq_iso seq_iso seq_iso_a vddl vss sg13g2_buf_2
+xseq_hold seq_hold_l seq_hold_a vddl vss sg13g2_buf_2
+xseq_fine4 seq_fine4 seq_fine4_a vddl vss sg13g2_buf_2
+xseq_fine3 seq_fine3 seq_fine3_a vddl vss sg13g2_buf_2
+xseq_fine2 seq_fine2 seq_fine2_a vddl vss sg13g2_buf_2
+xseq_fine1 seq_fine1 seq_fine1_a vddl vss sg13g2_buf_2
+xseq_fine0 seq_fine0 seq_fine0_a vddl vss sg13g2_buf_2
+xseq_ready seq_ready_l seq_ready_a vddl vss sg13g2_buf_2
