@@ -223,3 +223,47 @@ C {lab_pin.sym} -20 6800 0 0 {name=l134 lab=PWRDN}
 C {lab_pin.sym} 20 6830 0 1 {name=l135 lab=VSS}
 C {lab_pin.sym} 20 6800 0 1 {name=l136 lab=VSS}
 T {half the PMOS width, about equal edges} 60 6760 0 0 0 0.15 0.15 {}
+T {VBN_DL precharge at release} -300 6940 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7000 0 0 {name=MDLP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7030 0 1 {name=l137 lab=pd_dly}
+C {lab_pin.sym} -20 7000 0 0 {name=l138 lab=pdd_b}
+C {lab_pin.sym} 20 6970 0 1 {name=l139 lab=VDDD}
+C {lab_pin.sym} 20 7000 0 1 {name=l140 lab=VDDD}
+T {pd_dly follows PWRDN up at once} 60 6960 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 7200 0 0 {name=MDLN l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7170 0 1 {name=l141 lab=pd_dly}
+C {lab_pin.sym} -20 7200 0 0 {name=l142 lab=pdd_b}
+C {lab_pin.sym} 20 7230 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 20 7200 0 1 {name=l144 lab=VSS}
+T {and down slowly: the pulse lasts 23 to 32 ns over the corners} 60 7160 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 0 7400 0 0 {name=CDL model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 7370 0 1 {name=l145 lab=pd_dly}
+C {lab_pin.sym} 0 7430 0 1 {name=l146 lab=VSS}
+T {0.2 pF} 60 7380 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7600 0 0 {name=MGP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7630 0 1 {name=l147 lab=pre_b}
+C {lab_pin.sym} -20 7600 0 0 {name=l148 lab=pdd_b}
+C {lab_pin.sym} 20 7570 0 1 {name=l149 lab=VDDD}
+C {lab_pin.sym} 20 7600 0 1 {name=l150 lab=VDDD}
+T {pre_b = not (pdd_b and pd_dly), low only in the pulse} 60 7560 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7800 0 0 {name=MGP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7830 0 1 {name=l151 lab=pre_b}
+C {lab_pin.sym} -20 7800 0 0 {name=l152 lab=pd_dly}
+C {lab_pin.sym} 20 7770 0 1 {name=l153 lab=VDDD}
+C {lab_pin.sym} 20 7800 0 1 {name=l154 lab=VDDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8000 0 0 {name=MGN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 7970 0 1 {name=l155 lab=pre_b}
+C {lab_pin.sym} -20 8000 0 0 {name=l156 lab=pdd_b}
+C {lab_pin.sym} 20 8030 0 1 {name=l157 lab=npre}
+C {lab_pin.sym} 20 8000 0 1 {name=l158 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8200 0 0 {name=MGN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 8170 0 1 {name=l159 lab=npre}
+C {lab_pin.sym} -20 8200 0 0 {name=l160 lab=pd_dly}
+C {lab_pin.sym} 20 8230 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 20 8200 0 1 {name=l162 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8400 0 0 {name=MPRE l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8430 0 1 {name=l163 lab=VBN_DL}
+C {lab_pin.sym} -20 8400 0 0 {name=l164 lab=pre_b}
+C {lab_pin.sym} 20 8370 0 1 {name=l165 lab=VDDD}
+C {lab_pin.sym} 20 8400 0 1 {name=l166 lab=VDDD}
+T {lifts VBN_DL to about 0.55 V while VDDL comes up, so the delay line resolves as an inverter chain; the 10 uA mirror alone took 300 ns} 60 8360 0 0 0 0.15 0.15 {}
