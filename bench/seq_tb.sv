@@ -55,7 +55,7 @@ module seq_tb;
     function automatic logic [5:0] expected_phases(input int k, input int c);
         int n;
         if (k < 400)
-            return {1'b0, 1'b1, k >= 200, 1'b0, k < 300, 1'b0};
+            return {1'b0, 1'b1, k >= 100, 1'b0, k < 390, 1'b0};
         n = (k - 400) % 500;
         return {n < 150,
                 !(n >= 148 + c && n < 248 + c),

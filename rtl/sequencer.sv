@@ -20,6 +20,8 @@ module sequencer (
     localparam logic [5:0] PARKED = 6'b010010;
     localparam logic [5:0] WINDOW_START = 6'b111000;
     localparam logic [8:0] ISO_END = 9'd490;
+    localparam logic [8:0] WAKE_AZ = 9'd100;
+    localparam logic [8:0] WAKE_ISO_END = 9'd390;
 
     logic armed;
     logic run;
@@ -48,7 +50,7 @@ module sequencer (
     function automatic logic [5:0] levels(input logic window, input logic [8:0] n,
                                           input logic [8:0] c);
         if (!window)
-            return {n >= 9'd400, 1'b1, n >= 9'd200, 1'b0, n < 9'd300, 1'b0};
+            return {n >= 9'd400, 1'b1, n >= WAKE_AZ, 1'b0, n < WAKE_ISO_END, 1'b0};
         return {n < 9'd150 || n >= 9'd500,
                 n < c + 9'd148 || n >= c + 9'd248,
                 n < 9'd144 || n >= c + 9'd301,
@@ -170,12 +172,12 @@ module sequencer (
         fall_now[5] = phase == phase_before(9'd150);
         rise_now[4] = phase == phase_before(skew + 9'd248);
         fall_now[4] = phase == phase_before(skew + 9'd148);
-        rise_now[3] = phase == phase_before(READY ? skew + 9'd301 : 9'd200);
+        rise_now[3] = phase == phase_before(READY ? skew + 9'd301 : WAKE_AZ);
         fall_now[3] = phase == phase_before(9'd144);
         rise_now[2] = phase == phase_before(skew + 9'd147);
         fall_now[2] = phase == phase_before(skew + 9'd248);
         rise_now[1] = phase == phase_before(skew + 9'd303);
-        fall_now[1] = phase == phase_before(READY ? ISO_END : 9'd300);
+        fall_now[1] = phase == phase_before(READY ? ISO_END : WAKE_ISO_END);
         rise_now[0] = phase == phase_before(skew + 9'd250);
         fall_now[0] = phase == phase_before(skew + 9'd300);
     end
