@@ -62,7 +62,7 @@ module seq_tb;
                 n < 144 || n >= 301 + c,
                 n >= 147 + c && n < 248 + c,
                 n >= 303 + c && n < 490,
-                n >= 250 + c && n < 300 + c};
+                n >= 200 + c && n < 300 + c};
     endfunction
 
     task automatic mismatch(input string name, input logic [31:0] expected,

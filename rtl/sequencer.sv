@@ -56,7 +56,7 @@ module sequencer (
                 n < 9'd144 || n >= c + 9'd301,
                 n >= c + 9'd147 && n < c + 9'd248,
                 n >= c + 9'd303 && n < ISO_END,
-                n >= c + 9'd250 && n < c + 9'd300};
+                n >= c + 9'd200 && n < c + 9'd300};
     endfunction
 
     // prescaler state in the cycle before an edge
@@ -178,7 +178,7 @@ module sequencer (
         fall_now[2] = phase == phase_before(skew + 9'd248);
         rise_now[1] = phase == phase_before(skew + 9'd303);
         fall_now[1] = phase == phase_before(READY ? ISO_END : WAKE_ISO_END);
-        rise_now[0] = phase == phase_before(skew + 9'd250);
+        rise_now[0] = phase == phase_before(skew + 9'd200);
         fall_now[0] = phase == phase_before(skew + 9'd300);
     end
 
