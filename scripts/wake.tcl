@@ -11,9 +11,9 @@ proc fail {message} {
 }
 
 set cases {
-    cold     {cold=1 overload=0} 2.55u wake_cold.raw {v(adc) v(seq_hold) v(released)}
-    pwrdn    {cold=0 overload=0} 3.85u wake_pwrdn.raw {v(adc) v(seq_hold) v(released)}
-    overload {cold=0 overload=1} 3.5u overload.raw {v(adc) v(seq_hold)}
+    cold     {cold=1 overload=0} 2.95u wake_cold.raw {v(adc) v(seq_hold) v(released)}
+    pwrdn    {cold=0 overload=0} 4.2u wake_pwrdn.raw {v(adc) v(seq_hold) v(released)}
+    overload {cold=0 overload=1} 3.7u overload.raw {v(adc) v(seq_hold)}
 }
 
 if {[catch {
@@ -26,8 +26,9 @@ if {[catch {
     foreach {name parameters stop record vectors} $cases {
         set caseBody [regsub -line {^\.param cold=1 overload=0$} $body ".param $parameters"]
         if {$name eq "cold"} {
-            # after a long power-down the summing node has leaked to ground
-            append caseBody "\n.ic v(xdut.xamp.sum)=0\n"
+            # after a long power-down the logic rail and the summing node
+            # have leaked to ground
+            append caseBody "\n.ic v(vddl)=0 v(xdut.xamp.sum)=0\n"
         }
         append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\n.endc\n"
         lappend decks wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
