@@ -29,10 +29,11 @@ isslume wake-up: cold release, power-down during a full-scale integration, overl
 .include $ROOT/bench/sequencer.inc
 
 * sequencer current on VDDL
-* The charge of each cycle (474 fC at 1.2 V, as in the skew bench) is drawn
-* as a steady current here. Drawn as a pulse at each clock edge it cost 20
-* time points a cycle and put each case far over its CPU budget.
-bseq_load vddl vss i = 474f / 2n * max(v(vddl), 0) / 1.2
+* The charge of each cycle (457 fC at 1.2 V, as in the skew bench) is drawn
+* as a steady current here. Drawn as a pulse at each clock edge, the cold
+* case at slow_cold took 8 CPU minutes for its first 2.1 us, against 2 for
+* the whole run with the steady current.
+bseq_load vddl vss i = 457f / 2n * max(v(vddl), 0) / 1.2
 
 xdut pd out vrst vref vcm iref pwrdn seq_rst_n seq_laser seq_hold seq_ready
 + seq_park_n seq_laser_l seq_rst seq_az seq_gate seq_iso seq_hold_l seq_ready_l
