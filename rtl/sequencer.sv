@@ -47,6 +47,9 @@ module sequencer (
     logic busy;
 
     // levels {LASER, RST, AZ, GATE, ISO, HOLD} at cycle n of the wake count or window
+    // HOLD rises 48 cycles before GATE falls, so OUT has recovered from the
+    // charge left on the ADC's capacitor before INT is held. INT's dark reset
+    // runs to cycle 490 whatever C, ten cycles before the next laser pulse.
     function automatic logic [5:0] levels(input logic window, input logic [8:0] n,
                                           input logic [8:0] c);
         if (!window)
