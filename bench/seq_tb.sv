@@ -11,7 +11,7 @@ module seq_tb;
     logic [4:0] fine;
 
     sequencer dut (
-        .CLK(clk), .RST_N(rst_n), .PWRDN(pwrdn), .COARSE(coarse_in), .FINE_IN(fine_in),
+        .CLK(clk), .PARK_N(rst_n & ~pwrdn), .COARSE(coarse_in), .FINE_IN(fine_in),
         .LASER(laser), .RST(rst), .AZ(az), .GATE(gate), .ISO(iso), .HOLD(hold),
         .FINE(fine), .READY(ready)
     );
@@ -55,14 +55,14 @@ module seq_tb;
     function automatic logic [5:0] expected_phases(input int k, input int c);
         int n;
         if (k < 400)
-            return {1'b0, 1'b1, k >= 200, 1'b0, k < 300, 1'b0};
+            return {1'b0, 1'b1, k >= 100, 1'b0, k < 390, 1'b0};
         n = (k - 400) % 500;
         return {n < 150,
                 !(n >= 148 + c && n < 248 + c),
                 n < 144 || n >= 301 + c,
                 n >= 147 + c && n < 248 + c,
-                n >= 303 + c && n < 327 + c,
-                n >= 250 + c && n < 300 + c};
+                n >= 303 + c && n < 490,
+                n >= 200 + c && n < 300 + c};
     endfunction
 
     task automatic mismatch(input string name, input logic [31:0] expected,

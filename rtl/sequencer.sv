@@ -2,8 +2,7 @@
 
 module sequencer (
     input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       PWRDN,
+    input  logic       PARK_N,
     input  logic [6:0] COARSE,
     input  logic [4:0] FINE_IN,
     output logic       LASER,
@@ -20,8 +19,10 @@ module sequencer (
     localparam logic [6:0] WAKE_LAST = 7'd99;
     localparam logic [5:0] PARKED = 6'b010010;
     localparam logic [5:0] WINDOW_START = 6'b111000;
+    localparam logic [8:0] ISO_END = 9'd490;
+    localparam logic [8:0] WAKE_AZ = 9'd100;
+    localparam logic [8:0] WAKE_ISO_END = 9'd390;
 
-    logic park_n;
     logic armed;
     logic run;
     logic clk_sync;
@@ -46,16 +47,19 @@ module sequencer (
     logic busy;
 
     // levels {LASER, RST, AZ, GATE, ISO, HOLD} at cycle n of the wake count or window
+    // HOLD rises 48 cycles before GATE falls, so OUT has recovered from the
+    // charge left on the ADC's capacitor before INT is held. INT's dark reset
+    // runs to cycle 490 whatever C, ten cycles before the next laser pulse.
     function automatic logic [5:0] levels(input logic window, input logic [8:0] n,
                                           input logic [8:0] c);
         if (!window)
-            return {n >= 9'd400, 1'b1, n >= 9'd200, 1'b0, n < 9'd300, 1'b0};
+            return {n >= 9'd400, 1'b1, n >= WAKE_AZ, 1'b0, n < WAKE_ISO_END, 1'b0};
         return {n < 9'd150 || n >= 9'd500,
                 n < c + 9'd148 || n >= c + 9'd248,
                 n < 9'd144 || n >= c + 9'd301,
                 n >= c + 9'd147 && n < c + 9'd248,
-                n >= c + 9'd303 && n < c + 9'd327,
-                n >= c + 9'd250 && n < c + 9'd300};
+                n >= c + 9'd303 && n < ISO_END,
+                n >= c + 9'd200 && n < c + 9'd300};
     endfunction
 
     // prescaler state in the cycle before an edge
@@ -69,14 +73,15 @@ module sequencer (
     endfunction
 
     // park and release synchroniser
-    // Assertion parks every register at once. Release passes two flip-flops,
-    // whose clock stops once run is high, so they cost nothing in a window.
-    assign park_n = RST_N & ~PWRDN;
+    // PARK_N joins RST_N and PWRDN in the supply switch, which releases it
+    // only once the logic rail is up. Assertion parks every register at once.
+    // Release passes two flip-flops, whose clock stops once run is high, so
+    // they cost nothing in a window.
 
     sequencer_clock_gate gate_sync (.clock(CLK), .enable(~run), .gated(clk_sync));
 
-    always_ff @(posedge clk_sync or negedge park_n)
-        if (!park_n) begin
+    always_ff @(posedge clk_sync or negedge PARK_N)
+        if (!PARK_N) begin
             armed <= 1'b0;
             run <= 1'b0;
         end else begin
@@ -170,13 +175,13 @@ module sequencer (
         fall_now[5] = phase == phase_before(9'd150);
         rise_now[4] = phase == phase_before(skew + 9'd248);
         fall_now[4] = phase == phase_before(skew + 9'd148);
-        rise_now[3] = phase == phase_before(READY ? skew + 9'd301 : 9'd200);
+        rise_now[3] = phase == phase_before(READY ? skew + 9'd301 : WAKE_AZ);
         fall_now[3] = phase == phase_before(9'd144);
         rise_now[2] = phase == phase_before(skew + 9'd147);
         fall_now[2] = phase == phase_before(skew + 9'd248);
         rise_now[1] = phase == phase_before(skew + 9'd303);
-        fall_now[1] = phase == phase_before(READY ? skew + 9'd327 : 9'd300);
-        rise_now[0] = phase == phase_before(skew + 9'd250);
+        fall_now[1] = phase == phase_before(READY ? ISO_END : WAKE_ISO_END);
+        rise_now[0] = phase == phase_before(skew + 9'd200);
         fall_now[0] = phase == phase_before(skew + 9'd300);
     end
 
