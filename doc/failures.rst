@@ -151,10 +151,12 @@ now runs every case in its own ngspice process.
 Power-down current over the limit at fast_hot
 ---------------------------------------------
 
-The power-down bench reads 5.5 uA at fast_hot against 2 uA, of which 5.3 uA
-is VDDD. The synthesised sequencer (339 standard cells) and the delay line
+The power-down bench read 5.5 uA at fast_hot against 2 uA, of which 5.3 uA
+was VDDD. The synthesised sequencer (339 standard cells) and the delay line
 leak that much at 85 C on the fast corner, against 0.4 uA in the plan's
-budget. No fix is in place yet.
+budget, so no sizing could meet the row. The sequencer, delay line and tap
+mux now run on VDDL behind a long-channel PMOS header that opens in
+power-down (see the next two notes).
 
 Sequencer power over its line
 -----------------------------
@@ -222,3 +224,58 @@ sampling gate (NMOS 6 um, PMOS 12 um, both 0.13 um) whose worst on-resistance
 at slow_cold is 5.4 kohm near OUT = 0.55 V, so its 1 pF settles to 0.01 %
 well within HOLD's 100 ns, and every held figure is read on that capacitor at
 HOLD's fall.
+
+Parked bias lines leaked in power-down
+--------------------------------------
+
+With the logic on VDDL the power-down current fell from 5.54 uA to 2.32 uA at
+fast_hot. VBN_DL, still parked at VDDD, leaked 1.56 uA through the gates of
+the delay line's starving devices once VDDL had collapsed, and VB_DRV leaked
+0.1 uA into the reset driver. Both lines now park at VSS, and the power-down
+current is 0.43 uA.
+
+Delay line undefined after a cold wake
+--------------------------------------
+
+With VBN_DL parked at 0 V, the delay line rose with VDDL but could pull no
+node low. About 50 ns later every stage resolved at once and ngspice stopped
+with "timestep too small". VBN_DL is now precharged for about 30 ns after
+PWRDN release.
+
+INT's dark reset left a memory
+------------------------------
+
+At slow_cold the 24-cycle dark reset left INT 1.7 mV short of VRST, and the
+isolate's charge injection added 2 mV, so steady windows started 3.5 mV below
+VRST while the first window after a wake, whose reset is much longer, started
+at VRST. The same short reset left 1.8 mV at OUT (3.9 mV at slow_cold) in the
+dark window after a tenfold overload. ISO now stays high from 303 + C to
+cycle 490 of every window, and the overload residue is under 0.1 mV at every
+corner.
+
+ADC capacitor's old charge kicked OUT
+-------------------------------------
+
+After a power-down in mid-integration the ADC's 1 pF still held a voltage
+386 mV away from the next sample. At slow_cold OUT had not recovered from
+that charge sharing 100 ns after HOLD rose, and the first sample was 2.1 mV
+off. HOLD now rises at 200 + C, so the kick settles while GATE is still open,
+and the ADC samples at HOLD's fall as before (0.013 mV off).
+
+Cold wake left the summing node short
+-------------------------------------
+
+From a summing node at 0 V after a long power-down, the OTA had only 100
+cycles (AZ at count 200, ISO falling at count 300) to restore it. At
+slow_cold it was still 24 mV short, the floating INT followed it through Cs,
+and the first sample was 6.8 mV high. This is the cause of the first cut's
+wake misses at slow_cold and fast_hot. AZ now rises at count 100 of the wake
+count and ISO stays high to count 390, and the wake row reads 1.745 us at
+slow_cold.
+
+Per-edge sequencer load too slow in the wake deck
+-------------------------------------------------
+
+Drawn as a current pulse at every clock edge, the sequencer's charge on VDDL
+took 8 CPU minutes for 2.1 us at slow_cold. The wake deck draws the same
+charge as its cycle average, and the skew bench keeps the per-edge pulse.
