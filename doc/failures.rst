@@ -248,7 +248,9 @@ INT's dark reset left a memory
 At slow_cold the 24-cycle dark reset left INT 1.7 mV short of VRST, and the
 isolate's charge injection added 2 mV, so steady windows started 3.5 mV below
 VRST while the first window after a wake, whose reset is much longer, started
-at VRST. The same short reset left 1.8 mV at OUT (3.9 mV at slow_cold) in the
+at VRST. That difference between the first sample and the settled ones is
+what missed the wake row at slow_cold and fast_hot in the first cut. The same
+short reset left 1.8 mV at OUT (3.9 mV at slow_cold) in the
 dark window after a tenfold overload. ISO now stays high from 303 + C to
 cycle 490 of every window, and the overload residue is under 0.1 mV at every
 corner.
@@ -268,8 +270,7 @@ Cold wake left the summing node short
 From a summing node at 0 V after a long power-down, the OTA had only 100
 cycles (AZ at count 200, ISO falling at count 300) to restore it. At
 slow_cold it was still 24 mV short, the floating INT followed it through Cs,
-and the first sample was 6.8 mV high. This is the cause of the first cut's
-wake misses at slow_cold and fast_hot. AZ now rises at count 100 of the wake
+and the first sample was 6.8 mV high. AZ now rises at count 100 of the wake
 count and ISO stays high to count 390, and the wake row reads 1.745 us at
 slow_cold.
 
