@@ -8,6 +8,8 @@ isslume read noise per sample at INT, an estimate from .noise in each phase
 .param state_rst=1 state_iso=0 state_az=1 state_hold=0
 .param noisy_cm=1 noisy_ref=1
 
+.include $ROOT/bench/adc_input.inc
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -32,15 +34,15 @@ xpd_wire pd 0 cparasitic C=240f
 vrst_g rst_g 0 {vddd * state_rst}
 viso_g iso_g 0 {vddd * state_iso}
 vaz az_source 0 {vddd * state_az}
-vhold hold 0 {vddd * state_hold}
+vhold hold_source 0 {vddd * state_hold}
 vpwrdn pwrdn 0 0
 xbuf_az az az_source vddd 0 sg13g2_buf_2
+xbuf_hold hold hold_source vddd 0 sg13g2_buf_2
 
 xfront pd int vrst rst_g iso_g 0 front_end
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
 xamp int out vcm vref az pwrdn vbn vbp vcasn vcasp vdda 0 amplifier
-xadc_switch out hold adc 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xadc_cap adc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xadc out hold adc vddd 0 adc_input
 
 * DC chokes
 lint int vrst 1e12
@@ -120,12 +122,32 @@ destroy all
 alterparam state_iso=0
 alterparam state_hold=1
 reset
-noise v(adc) vcm_src dec 20 1 100g
+noise v(adc) vcm_src dec 20 1 100g 1
 setplot noise1
 let weight = 2 * sin(pi * frequency * dt_hold)^2
 let line = integ(onoise_spectrum^2 * weight)
 let value = line[length(line) - 1] / 4
 set amp_var = "$&value"
+
+* largest devices of this line, weighted and referred to INT like the line.
+* A name that the netlist lacks (an extracted cell) leaves its share at zero.
+echo "amplifier and ADC line by device, uV at INT, 3 uV and above:"
+foreach device xamp.xm1.nsg13_lv_nmos xamp.xm2.nsg13_lv_nmos xamp.xmn1.nsg13_lv_nmos xamp.xmn2.nsg13_lv_nmos xamp.xmn3.nsg13_lv_nmos xamp.xmn4.nsg13_lv_nmos xamp.xm5.nsg13_lv_nmos xamp.xm6.nsg13_lv_nmos xamp.xmt.nsg13_lv_nmos xamp.xmb1.nsg13_lv_nmos xamp.xmbc.nsg13_lv_nmos xamp.xmbd.nsg13_lv_nmos xamp.xmscn.nsg13_lv_nmos xadc.xn.nsg13_lv_nmos
+  let share = 0 * weight
+  let share = integ(weight * onoise_n.$device^2)
+  let share_uv = sqrt(share[length(share) - 1] / 4) * 1e6
+  if share_uv >= 3
+    echo "  $device $&share_uv"
+  end
+end
+foreach device xamp.xmp1.nsg13_lv_pmos xamp.xmp2.nsg13_lv_pmos xamp.xmp3.nsg13_lv_pmos xamp.xmp4.nsg13_lv_pmos xamp.xmb2.nsg13_lv_pmos xamp.xmci.nsg13_lv_pmos xamp.xmbt.nsg13_lv_pmos xamp.xmba.nsg13_lv_pmos xamp.xmbb.nsg13_lv_pmos xamp.xmscp.nsg13_lv_pmos xadc.xp.nsg13_lv_pmos
+  let share = 0 * weight
+  let share = integ(weight * onoise_n.$device^2)
+  let share_uv = sqrt(share[length(share) - 1] / 4) * 1e6
+  if share_uv >= 3
+    echo "  $device $&share_uv"
+  end
+end
 destroy all
 
 alterparam noisy_cm=0

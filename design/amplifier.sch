@@ -22,32 +22,32 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=pb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=VBN}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {40 uA into the top reference: pb carries 6 pF and must return from VDDA within 0.1 us after power-down} 60 -40 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB2 l=1u w=60u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+T {40 uA into the top reference: pb carries 3 pF and must return from VDDA within 0.1 us after power-down} 60 -40 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MB2 l=1u w=20u ng=2 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l5 lab=pb}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 20 170 0 1 {name=l7 lab=VDDA}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VDDA}
-T {top reference unit in weak inversion: 0.14 V across a top source still saturates it at 85 C} 60 160 0 0 0 0.15 0.15 {}
+T {top unit 1 uA per square, moderate inversion: low gm for noise, and saturated with the 0.16 V that VCASP leaves across a top source} 60 160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=MB3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 430 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} -20 400 0 0 {name=l10 lab=pwrdn_b}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=VDDA}
 C {lab_pin.sym} 20 400 0 1 {name=l12 lab=VDDA}
 T {parks pb at VDDA in power-down} 60 360 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MT l=1u w=2u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MT l=1u w=2u ng=1 m=10 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -20 600 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 630 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l16 lab=VSS}
-T {tail 80 uA, eight VBN units} 60 560 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail 100 uA, ten VBN units} 60 560 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1 l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l17 lab=dl}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=VCM}
 C {lab_pin.sym} 20 830 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 800 0 1 {name=l20 lab=VSS}
-T {input pair in weak inversion, gm 0.75 mS at 40 uA} 60 760 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M2 l=1u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair in weak inversion, gm/Id 21 to 27: high gm against the fold devices sets the noise} 60 760 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=M2 l=0.5u w=96u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 1 {name=l21 lab=dr}
 C {lab_pin.sym} -20 1000 0 0 {name=l22 lab=sum}
 C {lab_pin.sym} 20 1030 0 1 {name=l23 lab=tail}
@@ -75,25 +75,25 @@ C {sg13g2_pr/rppd.sym} 0 1800 0 0 {name=RCI w=0.5u l=78u model=rppd body=VSS m=1
 C {lab_pin.sym} 0 1770 0 1 {name=l37 lab=vcasi}
 C {lab_pin.sym} 0 1830 0 1 {name=l38 lab=VCM}
 T {40 kOhm puts the input cascode gates 0.2 V above VCM} 60 1760 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MP1 l=1u w=60u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MP1 l=1u w=20u ng=2 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2030 0 1 {name=l39 lab=fl}
 C {lab_pin.sym} -20 2000 0 0 {name=l40 lab=pb}
 C {lab_pin.sym} 20 1970 0 1 {name=l41 lab=VDDA}
 C {lab_pin.sym} 20 2000 0 1 {name=l42 lab=VDDA}
-T {top source 50 uA, five units} 60 1960 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP2 l=1u w=60u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+T {top source 60 uA, six units; its gm is the largest noise source after the pair} 60 1960 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP2 l=1u w=20u ng=2 m=6 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l43 lab=fr}
 C {lab_pin.sym} -20 2200 0 0 {name=l44 lab=pb}
 C {lab_pin.sym} 20 2170 0 1 {name=l45 lab=VDDA}
 C {lab_pin.sym} 20 2200 0 1 {name=l46 lab=VDDA}
 T {matches MP1} 60 2160 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP3 l=2u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2400 0 0 {name=MP3 l=1u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2430 0 1 {name=l47 lab=nl}
 C {lab_pin.sym} -20 2400 0 0 {name=l48 lab=VCASP}
 C {lab_pin.sym} 20 2370 0 1 {name=l49 lab=fl}
 C {lab_pin.sym} 20 2400 0 1 {name=l50 lab=VDDA}
-T {output branch 10 uA, long for output resistance at 0.2 V; wider costs fold-node phase} 60 2360 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MP4 l=2u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output branch 10 uA; wider or longer moves the fold-node pole towards the unity gain} 60 2360 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2600 0 0 {name=MP4 l=1u w=30u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2630 0 1 {name=l51 lab=OUT}
 C {lab_pin.sym} -20 2600 0 0 {name=l52 lab=VCASP}
 C {lab_pin.sym} 20 2570 0 1 {name=l53 lab=fr}
@@ -111,13 +111,13 @@ C {lab_pin.sym} -20 3000 0 0 {name=l60 lab=boost}
 C {lab_pin.sym} 20 3030 0 1 {name=l61 lab=sr}
 C {lab_pin.sym} 20 3000 0 1 {name=l62 lab=VSS}
 T {regulated cascode, gate from the booster} 60 2960 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MN1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3200 0 0 {name=MN1 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3170 0 1 {name=l63 lab=sl}
 C {lab_pin.sym} -20 3200 0 0 {name=l64 lab=nl}
 C {lab_pin.sym} 20 3230 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 20 3200 0 1 {name=l66 lab=VSS}
-T {bottom mirror, 0.13 V across it} 60 3160 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MN2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {bottom mirror in moderate inversion for low noise, 0.16 V across it} 60 3160 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MN2 l=1u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 1 {name=l67 lab=sr}
 C {lab_pin.sym} -20 3400 0 0 {name=l68 lab=nl}
 C {lab_pin.sym} 20 3430 0 1 {name=l69 lab=VSS}
@@ -167,13 +167,13 @@ C {sg13g2_pr/cap_cmim.sym} 0 5000 0 0 {name=CF[3:0] model=cap_cmim w=25.75u l=25
 C {lab_pin.sym} 0 4970 0 1 {name=l97 lab=sum}
 C {lab_pin.sym} 0 5030 0 1 {name=l98 lab=plate}
 T {Cf 4 pF as 4 units, gain 2} 60 4960 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 5200 0 0 {name=MSFN l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 5200 0 0 {name=MSFN l=0.13u w=16u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 5170 0 1 {name=l99 lab=OUT}
 C {lab_pin.sym} -20 5200 0 0 {name=l100 lab=fbn}
 C {lab_pin.sym} 20 5230 0 1 {name=l101 lab=sum}
 C {lab_pin.sym} 20 5200 0 1 {name=l102 lab=VSS}
-T {auto-zero feedback switch, opens first; its resistance sets a pole in the auto-zero loop} 60 5160 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MSFP l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {auto-zero feedback switch, opens first; its resistance with the summing node sets a pole in the auto-zero loop, so it is wide for phase margin at slow_cold} 60 5160 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MSFP l=0.13u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5430 0 1 {name=l103 lab=OUT}
 C {lab_pin.sym} -20 5400 0 0 {name=l104 lab=fbp}
 C {lab_pin.sym} 20 5370 0 1 {name=l105 lab=sum}
@@ -197,10 +197,10 @@ C {lab_pin.sym} -20 6000 0 0 {name=l116 lab=cfp}
 C {lab_pin.sym} 20 5970 0 1 {name=l117 lab=plate}
 C {lab_pin.sym} 20 6000 0 1 {name=l118 lab=VDDA}
 T {twice MSCN, equal conductance} 60 5960 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CC model=cap_cmim w=31.6u l=31.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CC model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6170 0 1 {name=l119 lab=OUT}
 C {lab_pin.sym} 0 6230 0 1 {name=l120 lab=VSS}
-T {output load 1.5 pF: holds the amplify unity gain near 15 MHz, below the fold-node pole, even where a weak ADC switch hides the ADC capacitor} 60 6160 0 0 0 0.15 0.15 {}
+T {output load 3 pF: sets the noise bandwidth, and holds the unity gain below the fold-node pole while HOLD is low} 60 6160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6400 0 0 {name=MPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6370 0 1 {name=l121 lab=OUT}
 C {lab_pin.sym} -20 6400 0 0 {name=l122 lab=PWRDN}
@@ -231,12 +231,36 @@ C {sg13g2_pr/cap_cpara.sym} 0 7400 0 0 {name=CW3 model=cparasitic C=20f spicepre
 C {lab_pin.sym} 0 7370 0 1 {name=l137 lab=plate}
 C {lab_pin.sym} 0 7430 0 1 {name=l138 lab=VSS}
 T {plate wire} 60 7360 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 7600 0 0 {name=MPAZ l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 7630 0 1 {name=l139 lab=azb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 7600 0 0 {name=MPAZ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 7630 0 1 {name=l139 lab=azm}
 C {lab_pin.sym} -20 7600 0 0 {name=l140 lab=AZ}
 C {lab_pin.sym} 20 7570 0 1 {name=l141 lab=VDDA}
 C {lab_pin.sym} 20 7600 0 1 {name=l142 lab=VDDA}
-T {non-overlapping phases from AZ} 60 7560 0 0 0 0.15 0.15 {}
+T {non-overlapping phases from AZ or PWRDN: in power-down the switches sit in auto-zero whatever the unpowered sequencer leaves on AZ} 60 7560 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8000 0 0 {name=MPAZP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8030 0 1 {name=l251 lab=azb}
+C {lab_pin.sym} -20 8000 0 0 {name=l252 lab=PWRDN}
+C {lab_pin.sym} 20 7970 0 1 {name=l253 lab=azm}
+C {lab_pin.sym} 20 8000 0 1 {name=l254 lab=VDDA}
+T {series PMOS of the NOR, twice the inverter width} 60 7960 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8200 0 0 {name=MNAZP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 8170 0 1 {name=l255 lab=azb}
+C {lab_pin.sym} -20 8200 0 0 {name=l256 lab=PWRDN}
+C {lab_pin.sym} 20 8230 0 1 {name=l257 lab=VSS}
+C {lab_pin.sym} 20 8200 0 1 {name=l258 lab=VSS}
+T {as MNAZ} 60 8160 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 8400 0 0 {name=MPAZI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 8430 0 1 {name=l259 lab=azp}
+C {lab_pin.sym} -20 8400 0 0 {name=l260 lab=azb}
+C {lab_pin.sym} 20 8370 0 1 {name=l261 lab=VDDA}
+C {lab_pin.sym} 20 8400 0 1 {name=l262 lab=VDDA}
+T {gated AZ for the p2 side, so both sides see the same forced state in power-down} 60 8360 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 8600 0 0 {name=MNAZI l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 8570 0 1 {name=l263 lab=azp}
+C {lab_pin.sym} -20 8600 0 0 {name=l264 lab=azb}
+C {lab_pin.sym} 20 8630 0 1 {name=l265 lab=VSS}
+C {lab_pin.sym} 20 8600 0 1 {name=l266 lab=VSS}
+T {half the PMOS width, about equal edges} 60 8560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 7800 0 0 {name=MNAZ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7770 0 1 {name=l143 lab=azb}
 C {lab_pin.sym} -20 7800 0 0 {name=l144 lab=AZ}
@@ -317,7 +341,7 @@ C {lab_pin.sym} 620 2200 0 1 {name=l194 lab=VSS}
 T {half the PMOS width, about equal edges} 660 2160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2400 0 0 {name=MP2A l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2430 0 1 {name=l195 lab=n_2}
-C {lab_pin.sym} 580 2400 0 0 {name=l196 lab=AZ}
+C {lab_pin.sym} 580 2400 0 0 {name=l196 lab=azp}
 C {lab_pin.sym} 620 2370 0 1 {name=l197 lab=VDDA}
 C {lab_pin.sym} 620 2400 0 1 {name=l198 lab=VDDA}
 T {p2: amplify phase, waits for the plate switch} 660 2360 0 0 0 0.15 0.15 {}
@@ -329,7 +353,7 @@ C {lab_pin.sym} 620 2600 0 1 {name=l202 lab=VDDA}
 T {second of the stacked pair} 660 2560 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 2800 0 0 {name=MN2A l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 2770 0 1 {name=l203 lab=p2}
-C {lab_pin.sym} 580 2800 0 0 {name=l204 lab=AZ}
+C {lab_pin.sym} 580 2800 0 0 {name=l204 lab=azp}
 C {lab_pin.sym} 620 2830 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 620 2800 0 1 {name=l206 lab=VSS}
 T {minimum, the latch needs no strength} 660 2760 0 0 0 0.15 0.15 {}

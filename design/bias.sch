@@ -77,10 +77,10 @@ C {lab_pin.sym} -20 1800 0 0 {name=l38 lab=VCASN}
 C {lab_pin.sym} 20 1830 0 1 {name=l39 lab=rn}
 C {lab_pin.sym} 20 1800 0 1 {name=l40 lab=VSS}
 T {replica of the OTA NMOS cascode at its current} 60 1760 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RCN w=0.5u l=26u model=rppd body=VSS m=1 b=0 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2000 0 0 {name=RCN w=0.5u l=32u model=rppd body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 0 1970 0 1 {name=l41 lab=rn}
 C {lab_pin.sym} 0 2030 0 1 {name=l42 lab=VSS}
-T {13 kOhm: 0.13 V across the bottom mirror} 60 1960 0 0 0 0.15 0.15 {}
+T {16 kOhm: 0.16 V across the bottom mirror, which runs in moderate inversion} 60 1960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2200 0 0 {name=MPCN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l43 lab=VCASN}
 C {lab_pin.sym} -20 2200 0 0 {name=l44 lab=PWRDN}
@@ -99,10 +99,10 @@ C {lab_pin.sym} -20 2600 0 0 {name=l52 lab=VCASP}
 C {lab_pin.sym} 20 2570 0 1 {name=l53 lab=rp}
 C {lab_pin.sym} 20 2600 0 1 {name=l54 lab=VDDA}
 T {replica of the OTA PMOS cascode at its current} 60 2560 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=RCP w=0.5u l=27u model=rppd body=VSS m=1 b=0 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 2800 0 0 {name=RCP w=0.5u l=33u model=rppd body=VSS m=1 b=0 spiceprefix=X}
 C {lab_pin.sym} 0 2770 0 1 {name=l55 lab=VDDA}
 C {lab_pin.sym} 0 2830 0 1 {name=l56 lab=rp}
-T {14 kOhm: 0.14 V across the top sources} 60 2760 0 0 0 0.15 0.15 {}
+T {16.5 kOhm: 0.165 V across the top sources, which run in moderate inversion} 60 2760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MPCP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 1 {name=l57 lab=VCASP}
 C {lab_pin.sym} -20 3000 0 0 {name=l58 lab=pda_b}
