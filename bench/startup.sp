@@ -1,5 +1,7 @@
 bias and amplifier start-up from a supply ramp
 
+.include $ROOT/bench/adc_input.inc
+
 VDDA vdda 0 pwl(0 0 1u {vdd})
 VDDD vddd 0 pwl(0 0 1u {vddd})
 VMA vdda vdda_amp 0
@@ -35,8 +37,8 @@ XFE pd int vrst rst_g iso_g 0 front_end
 XBIAS iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda_bias vddd_bias 0 bias
 XAMP int out vcm vref az pwrdn vbn vbp vcasn vcasp vdda_amp 0 amplifier
 
-XMS out vddd adc 0 sg13_lv_nmos w=4u l=0.13u
-XCADC adc 0 cap_cmim w=25.8u l=25.8u
+XBHD hold vddd vddd 0 sg13g2_buf_2
+XADC out hold adc vddd 0 adc_input
 
 .control
 set num_threads=1
