@@ -197,10 +197,10 @@ C {lab_pin.sym} -20 6000 0 0 {name=l116 lab=cfp}
 C {lab_pin.sym} 20 5970 0 1 {name=l117 lab=plate}
 C {lab_pin.sym} 20 6000 0 1 {name=l118 lab=VDDA}
 T {twice MSCN, equal conductance} 60 5960 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CC model=cap_cmim w=44.7u l=44.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 6200 0 0 {name=CC[2:0] model=cap_cmim w=25.75u l=25.75u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 6170 0 1 {name=l119 lab=OUT}
 C {lab_pin.sym} 0 6230 0 1 {name=l120 lab=VSS}
-T {output load 3 pF: sets the noise bandwidth, and holds the unity gain below the fold-node pole while HOLD is low} 60 6160 0 0 0 0.15 0.15 {}
+T {output load 3 pF as three array units: sets the noise bandwidth, and holds the unity gain below the fold-node pole while HOLD is low} 60 6160 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 6400 0 0 {name=MPO l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 6370 0 1 {name=l121 lab=OUT}
 C {lab_pin.sym} -20 6400 0 0 {name=l122 lab=PWRDN}
@@ -219,18 +219,6 @@ C {lab_pin.sym} -20 6800 0 0 {name=l130 lab=VCM}
 C {lab_pin.sym} 20 6830 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 20 6800 0 1 {name=l132 lab=VSS}
 T {4000 um2, 45 pF at 0.6 V} 60 6760 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 7000 0 0 {name=CW1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 0 6970 0 1 {name=l133 lab=sum}
-C {lab_pin.sym} 0 7030 0 1 {name=l134 lab=VSS}
-T {summing node wire} 60 6960 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 7200 0 0 {name=CW2 model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 0 7170 0 1 {name=l135 lab=OUT}
-C {lab_pin.sym} 0 7230 0 1 {name=l136 lab=VSS}
-T {OUT wire to the pin} 60 7160 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 7400 0 0 {name=CW3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 0 7370 0 1 {name=l137 lab=plate}
-C {lab_pin.sym} 0 7430 0 1 {name=l138 lab=VSS}
-T {plate wire} 60 7360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 7600 0 0 {name=MPAZ l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 7630 0 1 {name=l139 lab=azm}
 C {lab_pin.sym} -20 7600 0 0 {name=l140 lab=AZ}
@@ -249,6 +237,16 @@ C {lab_pin.sym} -20 8200 0 0 {name=l256 lab=PWRDN}
 C {lab_pin.sym} 20 8230 0 1 {name=l257 lab=VSS}
 C {lab_pin.sym} 20 8200 0 1 {name=l258 lab=VSS}
 T {as MNAZ} 60 8160 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 600 5200 0 0 {name=CD[19:0] model=cap_cmim w=25.75u l=25.75u m=1 spiceprefix=X}
+C {lab_pin.sym} 600 5170 0 1 {name=l267 lab=VSS}
+C {lab_pin.sym} 600 5230 0 1 {name=l268 lab=VSS}
+T {dummy units around the Cs and Cf array and beside the load, both plates on VSS} 660 5160 0 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 5400 0 0 {name=MDUM[1:0] l=0.5u w=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 5370 0 1 {name=l269 lab=VSS}
+C {lab_pin.sym} 580 5400 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 620 5430 0 1 {name=l271 lab=VSS}
+C {lab_pin.sym} 620 5400 0 1 {name=l272 lab=VSS}
+T {dummy units at both ends of the input pair} 660 5360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 8400 0 0 {name=MPAZI l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 8430 0 1 {name=l259 lab=azp}
 C {lab_pin.sym} -20 8400 0 0 {name=l260 lab=azb}
