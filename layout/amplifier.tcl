@@ -229,8 +229,8 @@ set array_pitch 30.0
 # MOS decoupling below channel B: VREF five rows, VCM four, ten 10 um fingers a row
 set y -14.0
 for {set i 0} {$i < 5} {incr i} {
-    mos MDR$i sg13_lv_nmos 10 10 10 [expr {$left + 2.0}] $y VSS VREF VSS
-    if {$i < 4} { mos MDC$i sg13_lv_nmos 10 10 10 [expr {$left + 122.0}] $y VSS VCM VSS }
+    mos MDR$i sg13_lv_nmos 10 10 10 [expr {$left + 3.0}] $y VSS VREF VSS
+    if {$i < 4} { mos MDC$i sg13_lv_nmos 10 10 10 [expr {$left + 124.0}] $y VSS VCM VSS }
     set y [expr {$y - 13.0}]
 }
 
@@ -326,8 +326,7 @@ set pmos_y [expr {$channel_a + [llength $tracks_a] * $track_pitch + 1.5}]
 
 proc track_y {channel net} {
     global tracks_a tracks_b channel_a channel_b track_pitch
-    set list [set tracks_$channel]
-    set i [lsearch -exact $list $net]
+    set i [lsearch -exact [set tracks_$channel] $net]
     if {$i < 0} { error "net $net has no track in channel $channel" }
     return [expr {[set channel_$channel] + $i * $track_pitch + 0.15}]
 }
@@ -394,6 +393,7 @@ proc gap_x {c offset} {
     return [expr {$cx + 13.475 + $offset}]
 }
 
+set gap_use [dict create 0 VSS 2 sum 6 OUT]
 set k 0
 for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < 7} {incr c} {
@@ -408,6 +408,7 @@ for {set r 0} {$r < $rows} {incr r} {
             X { set net VSS; set lines [expr {$c == 6 ? $load_lines : $gap_lines}] }
             L { set net VSS; set lines $load_lines }
         }
+        dict lappend gap_use $c $net
         set line [expr {[gap_x $c [dict get $lines $net]]}]
         hwire metal5 [expr {$cx + 13.0}] [expr {$line + 0.2}] $cy 0.6
         cut 4 $line $cy
@@ -452,15 +453,55 @@ top_via [gap_x 6 1.65] $y
 
 # gap lines down into channel A
 set array_top [expr {$array_bottom + $rows * $array_pitch}]
+set a_columns $pmos_columns
 for {set c 0} {$c < 7} {incr c} {
     set lines [expr {$c == 6 ? $load_lines : $gap_lines}]
     dict for {net offset} $lines {
-        if {$c == 0 && $net ne "VSS"} continue
-        set x [gap_x $c $offset]
-        set yt [track_y a $net]
-        vwire metal4 $x [expr {$yt - 0.2}] [expr {$array_top - 1.0}]
-        rect via4 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+        if {[lsearch -exact [dict get $gap_use $c] $net] < 0} continue
+        lappend a_columns [list $net [gap_x $c $offset] [expr {$array_top - 1.0}] line]
     }
+}
+
+# A net on both channels crosses over on one of its own columns, carried on
+# to the other channel where no column of the other row is in the way.
+proc clear {x channel below} {
+    global nmos_columns a_columns
+    if {$channel eq "b"} {
+        foreach other $nmos_columns {
+            lassign $other net ox
+            if {abs($ox - $x) < 0.55 && [track_y b $net] + 0.2 > $below - 0.45} { return 0 }
+        }
+    } else {
+        foreach other $a_columns {
+            lassign $other net ox oy kind
+            if {abs($ox - $x) < 0.55 && [track_y a $net] - 0.2 < $below + 0.45} { return 0 }
+        }
+    }
+    return 1
+}
+
+set reach [dict create]
+foreach net $tracks_a {
+    if {[lsearch -exact $tracks_b $net] < 0} continue
+    set ya [track_y a $net]
+    set yb [track_y b $net]
+    set found ""
+    foreach entry $a_columns {
+        lassign $entry cnet x
+        if {$cnet eq $net && [clear $x b $yb]} { set found $x; break }
+    }
+    if {$found eq ""} {
+        foreach entry $nmos_columns {
+            lassign $entry cnet x
+            if {$cnet eq $net && [clear $x a $ya]} { set found $x; break }
+        }
+    }
+    if {$found eq ""} { error "net $net has no free column to cross the channels" }
+    vwire metal4 $found [expr {$yb - 0.2}] [expr {$ya + 0.2}]
+    rect via4 [expr {$found - 0.1}] [expr {$ya - 0.1}] [expr {$found + 0.1}] [expr {$ya + 0.1}]
+    rect via4 [expr {$found - 0.1}] [expr {$yb - 0.1}] [expr {$found + 0.1}] [expr {$yb + 0.1}]
+    dict lappend reach a,$net $found
+    dict lappend reach b,$net $found
 }
 
 # columns into the channels
@@ -470,43 +511,42 @@ foreach entry $nmos_columns {
     vwire metal4 $x [expr {$y - 0.2}] [expr {$yt + 0.2}]
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     rect via4 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+    dict lappend reach b,$net $x
 }
-foreach entry $pmos_columns {
-    lassign $entry net x y
+foreach entry $a_columns {
+    lassign $entry net x y kind
     set yt [track_y a $net]
     vwire metal4 $x [expr {$y + 0.2}] [expr {$yt - 0.2}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$kind ne "line"} {
+        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    }
     rect via4 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+    dict lappend reach a,$net $x
 }
 
-# tracks, jumpers between the channels, and the ports at the right end
-set right [expr {max($nmos_right, $pmos_right) + 2.0}]
-set jumpers {}
-foreach net $tracks_a {
-    if {[lsearch -exact $tracks_b $net] >= 0} { lappend jumpers $net }
-}
-set track_end [expr {$right + [llength $jumpers] * $track_pitch + 3.0}]
+# each track spans only its own columns
 foreach channel {a b} {
     foreach net [set tracks_$channel] {
-        hwire metal5 [expr {$left - 1.0}] $track_end [track_y $channel $net] 0.3
+        if {![dict exists $reach $channel,$net]} { error "net $net has no column in channel $channel" }
+        set xs [lsort -real [dict get $reach $channel,$net]]
+        set x1 [expr {[lindex $xs 0] - 0.5}]
+        set x2 [expr {max([lindex $xs end] + 0.5, $x1 + 2.0)}]
+        hwire metal5 $x1 $x2 [track_y $channel $net] 0.3
+        dict set reach $channel,$net [list $x1 $x2]
     }
 }
-set x $right
-foreach net $jumpers {
-    set ya [track_y a $net]
-    set yb [track_y b $net]
-    vwire metal4 $x [expr {$yb - 0.2}] [expr {$ya + 0.2}]
-    rect via4 [expr {$x - 0.1}] [expr {$ya - 0.1}] [expr {$x + 0.1}] [expr {$ya + 0.1}]
-    rect via4 [expr {$x - 0.1}] [expr {$yb - 0.1}] [expr {$x + 0.1}] [expr {$yb + 0.1}]
-    set x [expr {$x + $track_pitch}]
+
+proc track_end {net side} {
+    global reach tracks_a
+    set channel [expr {[lsearch -exact $tracks_a $net] >= 0 ? "a" : "b"}]
+    return [list [track_y $channel $net] [lindex [dict get $reach $channel,$net] $side]]
 }
 
 set index 1
 foreach {port direction} {INT inout OUT output VCM inout VREF inout AZ input PWRDN input
         VBN input VBP input VCASN input VCASP input VDDA inout VSS inout} {
-    set channel [expr {[lsearch -exact $tracks_a $port] >= 0 ? "a" : "b"}]
-    set y [track_y $channel $port]
-    box [snap5 [expr {$track_end - 1.0}]]um [snap5 [expr {$y - 0.15}]]um [snap5 $track_end]um [snap5 [expr {$y + 0.15}]]um
+    lassign [track_end $port 1] y x
+    box [snap5 [expr {$x - 1.0}]]um [snap5 [expr {$y - 0.15}]]um [snap5 $x]um [snap5 [expr {$y + 0.15}]]um
     label $port c metal5
     port make $index
     port $port class $direction
@@ -517,9 +557,8 @@ foreach {port direction} {INT inout OUT output VCM inout VREF inout AZ input PWR
 
 # internal nets that the benches probe
 foreach net {sum plate azb azp p1 p2} {
-    set channel [expr {[lsearch -exact $tracks_a $net] >= 0 ? "a" : "b"}]
-    set y [track_y $channel $net]
-    box [snap5 [expr {$left}]]um [snap5 [expr {$y - 0.15}]]um [snap5 [expr {$left + 1.0}]]um [snap5 [expr {$y + 0.15}]]um
+    lassign [track_end $net 0] y x
+    box [snap5 $x]um [snap5 [expr {$y - 0.15}]]um [snap5 [expr {$x + 1.0}]]um [snap5 [expr {$y + 0.15}]]um
     label $net c metal5
 }
 
