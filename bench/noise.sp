@@ -125,29 +125,12 @@ reset
 noise v(adc) vcm_src dec 20 1 100g 1
 setplot noise1
 let weight = 2 * sin(pi * frequency * dt_hold)^2
+
+* every device's spectrum goes to the post script, which ranks their shares
+write noise_amp.raw
 let line = integ(onoise_spectrum^2 * weight)
 let value = line[length(line) - 1] / 4
 set amp_var = "$&value"
-
-* largest devices of this line, weighted and referred to INT like the line.
-* A name that the netlist lacks (an extracted cell) leaves its share at zero.
-echo "amplifier and ADC line by device, uV at INT, 3 uV and above:"
-foreach device xamp.xm1.nsg13_lv_nmos xamp.xm2.nsg13_lv_nmos xamp.xmn1.nsg13_lv_nmos xamp.xmn2.nsg13_lv_nmos xamp.xmn3.nsg13_lv_nmos xamp.xmn4.nsg13_lv_nmos xamp.xm5.nsg13_lv_nmos xamp.xm6.nsg13_lv_nmos xamp.xmt.nsg13_lv_nmos xamp.xmb1.nsg13_lv_nmos xamp.xmbc.nsg13_lv_nmos xamp.xmbd.nsg13_lv_nmos xamp.xmscn.nsg13_lv_nmos xadc.xn.nsg13_lv_nmos
-  let share = 0 * weight
-  let share = integ(weight * onoise_n.$device^2)
-  let share_uv = sqrt(share[length(share) - 1] / 4) * 1e6
-  if share_uv >= 3
-    echo "  $device $&share_uv"
-  end
-end
-foreach device xamp.xmp1.nsg13_lv_pmos xamp.xmp2.nsg13_lv_pmos xamp.xmp3.nsg13_lv_pmos xamp.xmp4.nsg13_lv_pmos xamp.xmb2.nsg13_lv_pmos xamp.xmci.nsg13_lv_pmos xamp.xmbt.nsg13_lv_pmos xamp.xmba.nsg13_lv_pmos xamp.xmbb.nsg13_lv_pmos xamp.xmscp.nsg13_lv_pmos xadc.xp.nsg13_lv_pmos
-  let share = 0 * weight
-  let share = integ(weight * onoise_n.$device^2)
-  let share_uv = sqrt(share[length(share) - 1] / 4) * 1e6
-  if share_uv >= 3
-    echo "  $device $&share_uv"
-  end
-end
 destroy all
 
 alterparam noisy_cm=0

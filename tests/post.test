@@ -217,4 +217,60 @@ test skew-missing-code {a record with 31 codes fails} -body {
     list $status [string match {*expected one fall for each of 32 codes*} $output]
 } -result {1 1}
 
+# noise shares
+
+# a frequency grid from 0 to 1 MHz, a weight of one, and flat spectra
+proc noise_raw {path densities {weighted 1}} {
+    set frequency {}
+    set ones {}
+    for {set i 0} {$i <= 100} {incr i} {
+        lappend frequency [expr {$i * 1e4}]
+        lappend ones 1.0
+    }
+    set names [list frequency onoise_spectrum]
+    set columns [list $frequency $ones]
+    if {$weighted} {
+        lappend names weight
+        lappend columns $ones
+    }
+    dict for {device density} $densities {
+        lappend names onoise_n.$device.nsg13_lv_nmos onoise_n.$device.nsg13_lv_nmos_flicker
+        set column {}
+        foreach f $frequency { lappend column $density }
+        lappend columns $column $column
+    }
+    rawwriter::write $path $names $columns
+}
+
+test noise-share {2e-8 V/rtHz over 1 MHz is 20 uV at ADC, 10 uV at INT, and a 1e-8 device is half} -body {
+    set folder [fresh noise]
+    noise_raw [file join $folder noise_amp.raw] {xamp.xm1 2e-8 xamp.xm2 1e-8}
+    lassign [run_post noise_post.tcl $folder] status output
+    list $status [figure $output device_largest_uv] \
+        [regexp {xamp.xm1 +10.00\n +xamp.xm2 +5.00} $output]
+} -result {0 10 1}
+
+test noise-share-order {the larger share comes first in either order of the file} -body {
+    set folder [fresh noise_order]
+    noise_raw [file join $folder noise_amp.raw] {xamp.xm2 1e-8 xamp.xm1 2e-8}
+    lassign [run_post noise_post.tcl $folder] status output
+    list $status [figure $output device_largest_uv] [regexp {^[^\n]*\n +xamp.xm1 } $output]
+} -result {0 10 1}
+
+test noise-share-no-weight {a file without the weight fails} -body {
+    set folder [fresh noise_weight]
+    noise_raw [file join $folder noise_amp.raw] {xamp.xm1 2e-8} 0
+    lassign [run_post noise_post.tcl $folder] status output
+    list $status [string match {*weight*} $output]
+} -result {1 1}
+
+test noise-share-garbled {a garbled raw file fails} -body {
+    set folder [fresh noise_garbled]
+    set channel [open [file join $folder noise_amp.raw] w]
+    puts $channel "Title: broken\nNo. Variables: 3\nBinary:\nxyz"
+    close $channel
+    lassign [run_post noise_post.tcl $folder] status output
+    set status
+} -result 1
+
 removeDirectory post_scratch
