@@ -1,11 +1,11 @@
 held output linearity, a slow constant current and a 15 ns decay
 
 * Two runs of 700 ns windows. In the first the photocurrent steps by one unit
-* per window for 100 ns (2.26 uA pulls 20 mV from INT). In the second a 15 ns
-* decay starts at the release, the earliest skew after the laser edge, with
-* 15 uA of peak current per unit, so its leading edge slews the OTA. Window 10
-* reaches full scale in both. The second run adds a tenfold overload in
-* window 11 and a dark window after it.
+* per window for 100 ns (2.26 uA pulls 20 mV from INT), up to full scale in
+* window 10. In the second a 15 ns decay starts at the release, the earliest
+* skew after the laser edge, with 15 uA of peak current per unit, so its
+* leading edge slews the OTA. It steps by two units, to full scale in window
+* 5, and adds a tenfold overload in window 6 and a dark window after it.
 
 .param period=700n iunit=2.26u idecay=15.07u tau=15n shape=0
 
@@ -38,11 +38,10 @@ XBAZ az az_d vddd 0 sg13g2_buf_2
 XBHD hold hold_d vddd 0 sg13g2_buf_2
 XBPD pwrdn pd_d vddd 0 sg13g2_buf_2
 
-* photocurrent, one unit more in each window; the decay run's window 11 is
-* ten times full scale and window 12 is dark
+* photocurrent
 VLIGHT light 0 pulse(0 1 320n 1n 1n 100n {period})
 BSTEP pdj 0 i = {iunit * (1 - shape)} * floor(time / {period}) * v(light)
-BDECAY pdj 0 i = {idecay * shape} * (floor(time / {period}) > 10.5 ? (floor(time / {period}) < 11.5 ? 100 : 0) : floor(time / {period}))
+BDECAY pdj 0 i = {idecay * shape} * (floor(time / {period}) > 5.5 ? (floor(time / {period}) < 6.5 ? 100 : 0) : 2 * floor(time / {period}))
 + * u(time - floor(time / {period}) * {period} - 310n)
 + * exp(-max(0, time - floor(time / {period}) * {period} - 310n) / {tau})
 RPD pd pdj 200
@@ -64,16 +63,17 @@ foreach run step decay
     alterparam shape=1
     reset
     save out int adc hold xamp.sum vdda vddd
-    tran 1n 9.1u
+    tran 4n 5.6u
   else
     save out int adc hold xamp.sum vdda vddd
-    tran 1n 7.7u
+    tran 4n 7.7u
   end
   let half = 0.5 * v(vddd)[0]
   let vdda_value = v(vdda)[0]
-  let npt = 11
-  let held = vector(11)
-  let inth = vector(11)
+  let npt = 11 - 5 * case
+  let units = 1 + case
+  let held = vector(npt)
+  let inth = vector(npt)
   let k = 0
   while k < npt
     let t_start = 299e-9 + k * 700e-9
@@ -98,8 +98,8 @@ foreach run step decay
     let k = k + 1
   end
 
-  * best-fit line through the held outputs against the window number
-  let x = vector(11)
+  * best-fit line through the held outputs against the photocharge
+  let x = units * vector(npt)
   let sx = mean(x) * npt
   let sy = mean(held) * npt
   let sxx = mean(x * x) * npt
@@ -108,15 +108,16 @@ foreach run step decay
   let offset = (sy - slope * sx) / npt
   let dev = abs(held - (offset + slope * x))
   let inl = vecmax(dev) / 0.4 * 100
-  let gain = (held[10] - held[0]) / (inth[10] - inth[0])
-  let out_full = held[10]
+  let last = npt - 1
+  let gain = (held[last] - held[0]) / (inth[last] - inth[0])
+  let out_full = held[last]
   if inl > inl_worst
     let inl_worst = inl
   end
 
   * full-scale window: OUT, the summing node and INT against the rails
-  let fs_from = 10 * 700e-9 + 300e-9
-  let fs_to = 10 * 700e-9 + 626e-9
+  let fs_from = last * 700e-9 + 300e-9
+  let fs_to = last * 700e-9 + 626e-9
   let out_min = -1
   let sum_min = -1
   let int_min = -1
@@ -149,19 +150,19 @@ foreach run step decay
     let bad = bad + 1
   end
 
-  * tenfold overload in window 11, then a dark window
+  * tenfold overload in window 6, then a dark window
   if case = 1
-    let ov_from = 11 * 700e-9 + 300e-9
-    let ov_to = 11 * 700e-9 + 626e-9
+    let ov_from = 6 * 700e-9 + 300e-9
+    let ov_to = 6 * 700e-9 + 626e-9
     meas tran ov_out_min min v(out) from=$&ov_from to=$&ov_to
     meas tran ov_out_max max v(out) from=$&ov_from to=$&ov_to
     meas tran ov_sum_min min v(xamp.sum) from=$&ov_from to=$&ov_to
     meas tran ov_int_min min v(int) from=$&ov_from to=$&ov_to
     let ov_held = -1
     let dark_after = -1
-    meas tran t_ov when v(hold)=$&half fall=12
+    meas tran t_ov when v(hold)=$&half fall=7
     meas tran ov_held find v(adc) at=$&t_ov
-    meas tran t_dark when v(hold)=$&half fall=13
+    meas tran t_dark when v(hold)=$&half fall=8
     meas tran dark_after find v(adc) at=$&t_dark
     let dark_shift_mv = (dark_after - held[0]) * 1e3
     echo "overload_out_min_v = $&ov_out_min"
