@@ -4,6 +4,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: layout drc lvs pex layout-png
 
+# the benches simulate the extracted amplifier, so its layout is part of the build
+all: layout
+
 # amplifier core: Magic draws the GDS and LEF, KLayout adds the resistor's EXTBlock
 layout: build/layout/amplifier.gds
 
