@@ -1,6 +1,6 @@
-# Wiring keeps one layer a direction, so no crossing needs a check: Metal3
-# straps leave each device sideways, Metal4 columns drop into the channel
-# between the rows, and each net owns one Metal5 track there.
+# Each routing layer runs one way: Metal3 straps leave each device sideways,
+# Metal4 columns drop into the channels between the rows, and each net owns
+# one Metal5 track there.
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -51,8 +51,6 @@ proc vwire {layer x y1 y2 {width 0.3}} {
 
 # device placement
 
-set devices {}
-set children_seen {}
 set def_cache [dict create]
 
 proc child_ports {def} {
@@ -72,10 +70,10 @@ proc child_ports {def} {
     return [list $ports $bbox]
 }
 
-# place a generated cell with its lower left corner at x y and return its
-# ports in the top cell's coordinates
+# The generator reuses a cell for equal parameters, so the cell of each
+# parameter set is remembered.
 proc place {name generator x y params} {
-    global def_cache children_seen
+    global def_cache
     box [snap5 $x]um [snap5 $y]um [snap5 $x]um [snap5 $y]um
     set before [cellname list children amplifier]
     magic::gencell sg13g2::$generator $name {*}$params
