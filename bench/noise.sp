@@ -8,6 +8,8 @@ isslume read noise per sample at INT, an estimate from .noise in each phase
 .param state_rst=1 state_iso=0 state_az=1 state_hold=0
 .param noisy_cm=1 noisy_ref=1
 
+.include $ROOT/bench/adc_input.inc
+
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 
@@ -32,15 +34,15 @@ xpd_wire pd 0 cparasitic C=240f
 vrst_g rst_g 0 {vddd * state_rst}
 viso_g iso_g 0 {vddd * state_iso}
 vaz az_source 0 {vddd * state_az}
-vhold hold 0 {vddd * state_hold}
+vhold hold_source 0 {vddd * state_hold}
 vpwrdn pwrdn 0 0
 xbuf_az az az_source vddd 0 sg13g2_buf_2
+xbuf_hold hold hold_source vddd 0 sg13g2_buf_2
 
 xfront pd int vrst rst_g iso_g 0 front_end
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
 xamp int out vcm vref az pwrdn vbn vbp vcasn vcasp vdda 0 amplifier
-xadc_switch out hold adc 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
-xadc_cap adc 0 cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xadc out hold adc vddd 0 adc_input
 
 * DC chokes
 lint int vrst 1e12
@@ -120,9 +122,12 @@ destroy all
 alterparam state_iso=0
 alterparam state_hold=1
 reset
-noise v(adc) vcm_src dec 20 1 100g
+noise v(adc) vcm_src dec 20 1 100g 1
 setplot noise1
 let weight = 2 * sin(pi * frequency * dt_hold)^2
+
+* every device's spectrum goes to the post script, which ranks their shares
+write noise_amp.raw
 let line = integ(onoise_spectrum^2 * weight)
 let value = line[length(line) - 1] / 4
 set amp_var = "$&value"
