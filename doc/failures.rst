@@ -280,3 +280,92 @@ Per-edge sequencer load too slow in the wake deck
 Drawn as a current pulse at every clock edge, the sequencer's charge on VDDL
 took 8 CPU minutes for 2.1 us at slow_cold. The wake deck draws the same
 charge as its cycle average, and the skew bench keeps the per-edge pulse.
+
+Read noise over the limit at fast_hot
+-------------------------------------
+
+The OTA's top current sources (gm/Id of 15 at 50 uA) had more
+transconductance than the input pair (gm/Id of 16), and the bottom mirrors ran
+in weak inversion, so the OTA's excess noise factor was near 2.6 and the read
+noise reached 92.0 uV at fast_hot with the CMOS ADC gate. The sources and
+mirrors now run in moderate inversion at L = 1 um, the input pair is
+96 um / 0.5 um on a 100 uA tail, and the output load is 3 pF. The extracted
+amplifier reads 74.2 uV at fast_hot.
+
+CMOS ADC gate raised the noise
+------------------------------
+
+Replacing the NMOS-only ADC switch by the CMOS gate raised the read noise from
+82.5 uV to 88.4 uV at typical and from 62.7 uV to 88.6 uV at slow_cold. The old
+switch's high resistance at the weak corners had low-pass filtered the OTA's
+noise before the ADC's capacitor, which was a flaw of the bench and not a
+property of the macro.
+
+Auto-zero phase margin at slow_cold
+-----------------------------------
+
+The feedback switch's resistance and the summing node's 6 pF made a pole near
+the 11 MHz unity-gain frequency, and auto-zero lost its margin at slow_cold.
+The two feedback switch devices were doubled in width.
+
+Stability bench fell back on a transient operating point
+--------------------------------------------------------
+
+INT and PD float in every switch state of the stability bench, so the
+operating point was only found by ngspice's transient fallback. The bench now
+sets nodesets of the parked auto-zero state and .option rshunt=1e12.
+
+Magic contacts lost under later metal
+-------------------------------------
+
+Metal painted after a contact erased the contact in Magic, so the first GDS
+had no vias. Contacts are now painted last. Labels placed at centres on a
+2.5 nm grid also gave contacts of 0.195 um with no cut, so labels are placed
+by their corners.
+
+Two layout instances with one name
+----------------------------------
+
+Unit devices named MB2 and MB3 in the layout clashed with bias devices of the
+same names, so a cell selection picked the wrong instance and the extracted
+netlist shorted most nets together. The units were renamed.
+
+Kit device generator settings and DRC
+-------------------------------------
+
+The generator's own Metal2 on source and drain and its short gate patches
+broke M2.b and M2.d, a guard ring without a bottom gate contact broke pSD.i
+and pSD.j, and NMOS without rings broke the latch-up spacing. Devices are now
+drawn without the generator's source and drain vias, with pads of their own,
+bottom gate contacts and a Metal1 tab to each ring.
+
+Wiring capacitance on the fold nodes
+------------------------------------
+
+Full-width routing tracks put 0.3 pF on each fold node, and the extracted
+amplifier's phase margin fell to 59.2 degrees at slow_cold. Tracks now span
+only their own columns and cross between channels on a free column, which
+leaves about 60 fF on each fold node and 68.4 degrees.
+
+Resistor lost in extraction
+---------------------------
+
+Magic writes the rppd resistor without its EXTBlock layer, so LVS saw no
+resistor. A KLayout step (layout/extblock.py) adds the layer to the GDS.
+
+INL bench over its CPU share
+----------------------------
+
+On the extracted amplifier the inl bench took 4.2 CPU minutes at slow_cold.
+The 15 ns decay case now steps by two units in six windows with a 4 ns
+transient step. Shorter windows of 560 ns were tried first and rejected,
+because they shortened auto-zero and raised INL at slow_cold to between
+0.14 % and 0.33 %.
+
+Planted fault that broke extraction
+-----------------------------------
+
+The first planted layout fault drew the output load's units as dummies, which
+shorted OUT to VSS through the load's via stack, and extraction crashed
+instead of failing a row. It was replaced by a fault that leaves out the via
+stack to OUT, which the stability row catches at every corner.
