@@ -36,11 +36,12 @@ from the rise of LASER, and C is the value of COARSE loaded at cycle 0.
    * - 248 + C
      - GATE falls (INT holds) and RST rises. The isolate switch opens before
        the reset switch closes.
-   * - 250 + C to 300 + C
-     - HOLD is high. The ADC samples OUT on its falling edge.
+   * - 200 + C to 300 + C
+     - HOLD is high. The ADC tracks OUT and samples it on HOLD's falling
+       edge. OUT is valid only at that edge.
    * - 301 + C
      - AZ rises for the next window, one cycle after the ADC has sampled.
-   * - 303 + C to 327 + C
+   * - 303 + C to 490
      - ISO is high and INT is reset in the dark through both switches, with
        the amplifier in unity feedback.
 
@@ -51,19 +52,40 @@ edge, so the macro can record its own edge response. OUT starts each window
 at VREF and rises by twice the fall of INT: a full-scale fall of 200 mV at INT
 (0.30 V to 0.10 V) gives 400 mV at OUT (0.30 V to 0.70 V).
 
+HOLD rises while GATE is still open, so that OUT has recovered from the charge
+of the ADC's capacitor, which still holds the previous sample, before the
+sampling instant. The ADC must therefore act only on HOLD's fall, never on its
+rise, and must open its sampling switch within 1.5 ns of the fall, because AZ
+pulls OUT towards VCM one cycle later. From HOLD's fall to the next rise of
+HOLD the ADC has 800 ns to convert.
+
+Overload
+--------
+
+A tenfold overload drives INT below ground (to about -0.6 V at slow_cold)
+and OUT to about 1.05 V to 1.13 V, and the held output is clipped. The
+channel recovers within one window: INT's dark reset from 303 + C to cycle
+490 brings INT back to VRST, and the next dark window reads within 0.1 mV of
+its settled value at OUT at every corner (wake bench, overload case).
+
 Power-down and wake
 -------------------
 
-PWRDN is asynchronous and active high. It parks RST and ISO high and every
-other output low, so PD and INT both sit at VRST, opens the IREF path and
-turns off every bias line. The sequencer stops its own clock once PWRDN is
-synchronised. The power-down current is specified with CLK stopped, because a
-running 500 MHz clock still costs the input buffer about 2 uA.
+PWRDN is asynchronous and active high. The sequencer, the delay line and the
+tap mux run on VDDL, a logic rail that a PMOS header switches from VDDD, and
+the header opens in power-down, so VDDL collapses. The parts that stay on
+VDDD keep the macro parked: the reset driver holds RST_G and ISO_G high, so PD
+and INT both sit at VRST, isolation gates hold LASER, HOLD and READY low, and
+the amplifier holds AZ in its auto-zero state and pulls OUT low. The bias block
+opens the IREF path and turns off every bias line. The power-down current is
+specified with CLK stopped.
 
-After PWRDN is released, and after RST_N is released, the sequencer counts 400
-cycles before the first window. AZ rises at count 200, ISO falls at count 300
-and READY rises with the first LASER at count 400. The first sample is taken
-1.40 us plus 2C ns after the release. After the supplies ramp, RST_N must stay
+At PWRDN release the header closes first. The sequencer's park is released
+only once VDDL has settled, 48 ns to 88 ns after the release over the
+corners. After the park's release, and after RST_N is released, the sequencer
+counts 400 cycles before the first window. AZ rises at count 100, ISO falls at
+count 390 and READY rises with the first LASER at count 400. The first sample
+is taken 1.40 us plus 2C ns after the park's release. After the supplies ramp, RST_N must stay
 low until 5 us after the start of the ramp, so that the bias has settled before
 the wake count runs.
 
@@ -82,7 +104,9 @@ Pins
      - 1.2 V analog supply (front end, amplifier, bias)
    * - VDDD
      - supply
-     - 1.2 V digital supply (sequencer, delay line, mux, reset driver)
+     - 1.2 V digital supply. The sequencer, delay line and mux run from VDDL
+       behind a header that opens in power-down. The reset driver, the
+       isolation gates and the park release stay on VDDD.
    * - VSS
      - ground
      - common ground
@@ -125,7 +149,8 @@ Pins
      - excitation gate, high while the laser is on
    * - HOLD
      - out
-     - output valid, the ADC samples OUT on its falling edge
+     - ADC tracking phase. The ADC samples OUT on the falling edge and must
+       open its switch within 1.5 ns of it.
    * - READY
      - out
      - high once the channel has woken and windows run
