@@ -62,12 +62,12 @@ HOLD the ADC has 800 ns to convert.
 Overload
 --------
 
-A tenfold overload drives INT below ground (to about -0.6 V at slow_cold)
-and OUT to between 1.05 V and 1.15 V (inl bench, overload case), and the held
-output is clipped. The
-channel recovers within one window: INT's dark reset from 303 + C to cycle
-490 brings INT back to VRST, and the next dark window reads within 0.1 mV of
-its settled value at OUT at every corner (wake bench, overload case).
+A tenfold overload drives INT below ground (to about -0.6 V at slow_cold) and
+OUT to between 1.05 V and 1.15 V (inl bench, overload case), and the held
+output is clipped. The channel recovers within one window. INT's dark reset
+from 303 + C to cycle 490 brings INT back to VRST, and the next dark window
+reads within 0.1 mV of its settled value at OUT at every corner (wake bench,
+overload case).
 
 Power-down and wake
 -------------------
