@@ -2,7 +2,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 TCLSH ?= tclsh
-CELLS := front_end delay_line tap_mux reset_driver amplifier bias
+CELLS := front_end delay_line tap_mux reset_driver amplifier bias supply_switch
 NETLISTS := $(CELLS:%=build/design/%.spice)
 
 .PHONY: all netlist
