@@ -8,14 +8,14 @@ T {32:1 tap mux} -600 -700 0 0 0.4 0.4 {}
 C {ipin.sym} -600 -600 0 0 {name=p1 lab=TAP[31:0]}
 C {ipin.sym} -600 -560 0 0 {name=p2 lab=SEL[4:0]}
 C {opin.sym} -600 -520 0 0 {name=p3 lab=OUT}
-C {iopin.sym} -600 -480 0 1 {name=p4 lab=VDDD}
+C {iopin.sym} -600 -480 0 1 {name=p4 lab=VDDL}
 C {iopin.sym} -600 -440 0 1 {name=p5 lab=VSS}
 T {every path: input inverter, then five levels of transmission-gate 2:1 and inverter} -300 -660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1[31:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=Y[31:0]}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=TAP[31:0]}
-C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDDD}
-C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDDD}
+C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDDL}
+C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=VDDL}
 T {input inverter: the same gate load on every tap, whatever SEL is} 60 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -200 0 0 {name=MN1[31:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=Y[31:0]}
@@ -26,8 +26,8 @@ T {half MP1} 60 -210 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MP2[4:0] l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -20 0 1 {name=l9 lab=SB[4:0]}
 C {lab_pin.sym} -20 -50 0 0 {name=l10 lab=SEL[4:0]}
-C {lab_pin.sym} 20 -80 0 1 {name=l11 lab=VDDD}
-C {lab_pin.sym} 20 -50 0 1 {name=l12 lab=VDDD}
+C {lab_pin.sym} 20 -80 0 1 {name=l11 lab=VDDL}
+C {lab_pin.sym} 20 -50 0 1 {name=l12 lab=VDDL}
 T {select complements; SEL is static while edges pass} 60 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=MN2[4:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l13 lab=SB[4:0]}
@@ -46,7 +46,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP10[15:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 330 0 1 {name=l21 lab=X0[15:0]}
 C {lab_pin.sym} -20 300 0 0 {name=l22 lab=SEL[0]}
 C {lab_pin.sym} 20 270 0 1 {name=l23 lab=Y[30],Y[28],Y[26],Y[24],Y[22],Y[20],Y[18],Y[16],Y[14],Y[12],Y[10],Y[8],Y[6],Y[4],Y[2],Y[0]}
-C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VDDD}
+C {lab_pin.sym} 20 300 0 1 {name=l24 lab=VDDL}
 T {PMOS half of the gate, twice the NMOS} 60 290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN11[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l25 lab=X0[15:0]}
@@ -58,13 +58,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP11[15:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 530 0 1 {name=l29 lab=X0[15:0]}
 C {lab_pin.sym} -20 500 0 0 {name=l30 lab=SB[0]}
 C {lab_pin.sym} 20 470 0 1 {name=l31 lab=Y[31],Y[29],Y[27],Y[25],Y[23],Y[21],Y[19],Y[17],Y[15],Y[13],Y[11],Y[9],Y[7],Y[5],Y[3],Y[1]}
-C {lab_pin.sym} 20 500 0 1 {name=l32 lab=VDDD}
+C {lab_pin.sym} 20 500 0 1 {name=l32 lab=VDDL}
 T {odd input, as the even one} 60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP12[15:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 630 0 1 {name=l33 lab=Z0[15:0]}
 C {lab_pin.sym} -20 600 0 0 {name=l34 lab=X0[15:0]}
-C {lab_pin.sym} 20 570 0 1 {name=l35 lab=VDDD}
-C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDDD}
+C {lab_pin.sym} 20 570 0 1 {name=l35 lab=VDDL}
+C {lab_pin.sym} 20 600 0 1 {name=l36 lab=VDDL}
 T {restoring inverter between levels} 60 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 700 0 0 {name=MN12[15:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 670 0 1 {name=l37 lab=Z0[15:0]}
@@ -87,7 +87,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1100 0 0 {name=MP14[7:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 1130 0 1 {name=l47 lab=X1[7:0]}
 C {lab_pin.sym} -20 1100 0 0 {name=l48 lab=SEL[1]}
 C {lab_pin.sym} 20 1070 0 1 {name=l49 lab=Z0[14],Z0[12],Z0[10],Z0[8],Z0[6],Z0[4],Z0[2],Z0[0]}
-C {lab_pin.sym} 20 1100 0 1 {name=l50 lab=VDDD}
+C {lab_pin.sym} 20 1100 0 1 {name=l50 lab=VDDL}
 T {PMOS half of the gate, twice the NMOS} 60 1090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MN15[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l51 lab=X1[7:0]}
@@ -99,13 +99,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MP15[7:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 1330 0 1 {name=l55 lab=X1[7:0]}
 C {lab_pin.sym} -20 1300 0 0 {name=l56 lab=SB[1]}
 C {lab_pin.sym} 20 1270 0 1 {name=l57 lab=Z0[15],Z0[13],Z0[11],Z0[9],Z0[7],Z0[5],Z0[3],Z0[1]}
-C {lab_pin.sym} 20 1300 0 1 {name=l58 lab=VDDD}
+C {lab_pin.sym} 20 1300 0 1 {name=l58 lab=VDDL}
 T {odd input, as the even one} 60 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP16[7:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1430 0 1 {name=l59 lab=Z1[7:0]}
 C {lab_pin.sym} -20 1400 0 0 {name=l60 lab=X1[7:0]}
-C {lab_pin.sym} 20 1370 0 1 {name=l61 lab=VDDD}
-C {lab_pin.sym} 20 1400 0 1 {name=l62 lab=VDDD}
+C {lab_pin.sym} 20 1370 0 1 {name=l61 lab=VDDL}
+C {lab_pin.sym} 20 1400 0 1 {name=l62 lab=VDDL}
 T {restoring inverter between levels} 60 1390 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MN16[7:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1470 0 1 {name=l63 lab=Z1[7:0]}
@@ -128,7 +128,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=MP18[3:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 1930 0 1 {name=l73 lab=X2[3:0]}
 C {lab_pin.sym} -20 1900 0 0 {name=l74 lab=SEL[2]}
 C {lab_pin.sym} 20 1870 0 1 {name=l75 lab=Z1[6],Z1[4],Z1[2],Z1[0]}
-C {lab_pin.sym} 20 1900 0 1 {name=l76 lab=VDDD}
+C {lab_pin.sym} 20 1900 0 1 {name=l76 lab=VDDL}
 T {PMOS half of the gate, twice the NMOS} 60 1890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MN19[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1970 0 1 {name=l77 lab=X2[3:0]}
@@ -140,13 +140,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2100 0 0 {name=MP19[3:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 2130 0 1 {name=l81 lab=X2[3:0]}
 C {lab_pin.sym} -20 2100 0 0 {name=l82 lab=SB[2]}
 C {lab_pin.sym} 20 2070 0 1 {name=l83 lab=Z1[7],Z1[5],Z1[3],Z1[1]}
-C {lab_pin.sym} 20 2100 0 1 {name=l84 lab=VDDD}
+C {lab_pin.sym} 20 2100 0 1 {name=l84 lab=VDDL}
 T {odd input, as the even one} 60 2090 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP20[3:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l85 lab=Z2[3:0]}
 C {lab_pin.sym} -20 2200 0 0 {name=l86 lab=X2[3:0]}
-C {lab_pin.sym} 20 2170 0 1 {name=l87 lab=VDDD}
-C {lab_pin.sym} 20 2200 0 1 {name=l88 lab=VDDD}
+C {lab_pin.sym} 20 2170 0 1 {name=l87 lab=VDDL}
+C {lab_pin.sym} 20 2200 0 1 {name=l88 lab=VDDL}
 T {restoring inverter between levels} 60 2190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2300 0 0 {name=MN20[3:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2270 0 1 {name=l89 lab=Z2[3:0]}
@@ -169,7 +169,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2700 0 0 {name=MP22[1:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 2730 0 1 {name=l99 lab=X3[1:0]}
 C {lab_pin.sym} -20 2700 0 0 {name=l100 lab=SEL[3]}
 C {lab_pin.sym} 20 2670 0 1 {name=l101 lab=Z2[2],Z2[0]}
-C {lab_pin.sym} 20 2700 0 1 {name=l102 lab=VDDD}
+C {lab_pin.sym} 20 2700 0 1 {name=l102 lab=VDDL}
 T {PMOS half of the gate, twice the NMOS} 60 2690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2800 0 0 {name=MN23[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2770 0 1 {name=l103 lab=X3[1:0]}
@@ -181,13 +181,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MP23[1:0] l=0.13u w=1u ng=1 m=1 
 C {lab_pin.sym} 20 2930 0 1 {name=l107 lab=X3[1:0]}
 C {lab_pin.sym} -20 2900 0 0 {name=l108 lab=SB[3]}
 C {lab_pin.sym} 20 2870 0 1 {name=l109 lab=Z2[3],Z2[1]}
-C {lab_pin.sym} 20 2900 0 1 {name=l110 lab=VDDD}
+C {lab_pin.sym} 20 2900 0 1 {name=l110 lab=VDDL}
 T {odd input, as the even one} 60 2890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3000 0 0 {name=MP24[1:0] l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3030 0 1 {name=l111 lab=Z3[1:0]}
 C {lab_pin.sym} -20 3000 0 0 {name=l112 lab=X3[1:0]}
-C {lab_pin.sym} 20 2970 0 1 {name=l113 lab=VDDD}
-C {lab_pin.sym} 20 3000 0 1 {name=l114 lab=VDDD}
+C {lab_pin.sym} 20 2970 0 1 {name=l113 lab=VDDL}
+C {lab_pin.sym} 20 3000 0 1 {name=l114 lab=VDDL}
 T {restoring inverter between levels} 60 2990 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3100 0 0 {name=MN24[1:0] l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3070 0 1 {name=l115 lab=Z3[1:0]}
@@ -210,7 +210,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 3500 0 0 {name=MP26 l=0.13u w=1u ng=1 m=1 model
 C {lab_pin.sym} 20 3530 0 1 {name=l125 lab=X4}
 C {lab_pin.sym} -20 3500 0 0 {name=l126 lab=SEL[4]}
 C {lab_pin.sym} 20 3470 0 1 {name=l127 lab=Z3[0]}
-C {lab_pin.sym} 20 3500 0 1 {name=l128 lab=VDDD}
+C {lab_pin.sym} 20 3500 0 1 {name=l128 lab=VDDL}
 T {PMOS half of the gate, twice the NMOS} 60 3490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MN27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l129 lab=X4}
@@ -222,13 +222,13 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MP27 l=0.13u w=1u ng=1 m=1 model
 C {lab_pin.sym} 20 3730 0 1 {name=l133 lab=X4}
 C {lab_pin.sym} -20 3700 0 0 {name=l134 lab=SB[4]}
 C {lab_pin.sym} 20 3670 0 1 {name=l135 lab=Z3[1]}
-C {lab_pin.sym} 20 3700 0 1 {name=l136 lab=VDDD}
+C {lab_pin.sym} 20 3700 0 1 {name=l136 lab=VDDL}
 T {odd input, as the even one} 60 3690 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3800 0 0 {name=MP30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3830 0 1 {name=l137 lab=OUT}
 C {lab_pin.sym} -20 3800 0 0 {name=l138 lab=X4}
-C {lab_pin.sym} 20 3770 0 1 {name=l139 lab=VDDD}
-C {lab_pin.sym} 20 3800 0 1 {name=l140 lab=VDDD}
+C {lab_pin.sym} 20 3770 0 1 {name=l139 lab=VDDL}
+C {lab_pin.sym} 20 3800 0 1 {name=l140 lab=VDDL}
 T {drives the reset driver input and its wire} 60 3790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MN30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 1 {name=l141 lab=OUT}
