@@ -1,78 +1,104 @@
 fine skew: delay line, tap mux and reset driver over all 32 codes
 
-* supplies
-VDUT vddd 0 {vddd}
-VDDA vdda 0 {vdd}
-VLOGIC vlogic 0 {vddd}
-VBIAS vbias 0 {vddd}
+* One 8 ns slot per code after an idle one, code 0 first. SEL moves 0.975 ns
+* into the slot, while every tap is high, and RST falls at 2.1 ns for 1 ns, so
+* the release and the end of the gate cross the line together. The slot is
+* four clock periods and RST falls just after a clock edge, as in the
+* sequencer, so every code meets the sequencer's ripple on VDDL at the same
+* phase.
+.param slot=8n
 
-* bias lines: 10 uA into the reference diodes of the bias cell
-IBN vdda vbn_dl 10u
-XDBN vbn_dl vbn_dl 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-IBP vbp_dl 0 10u
-XDBP vbp_dl vbp_dl vbias vbias sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-IDRV vdda vb_drv 10u
-XDDRV vb_drv vb_drv 0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-
-* sequencer outputs through the kit buffer
-* one 7 ns slot per code: SEL moves at the slot start while every tap is high,
-* RST falls 0.2 ns later for 1 ns, so that the fall and the rise cross the line together
-VRST rst_src 0 pulse({vddd} 0 1.2n 50p 50p 1n 7n)
-VSEL0 sel_src0 0 pulse(0 {vddd} 7.975n 50p 50p 6.95n 14n)
-VSEL1 sel_src1 0 pulse(0 {vddd} 14.975n 50p 50p 13.95n 28n)
-VSEL2 sel_src2 0 pulse(0 {vddd} 28.975n 50p 50p 27.95n 56n)
-VSEL3 sel_src3 0 pulse(0 {vddd} 56.975n 50p 50p 55.95n 112n)
-VSEL4 sel_src4 0 pulse(0 {vddd} 112.975n 50p 50p 111.95n 224n)
-VGATE gate_src 0 {vddd}
-VISO iso_src 0 0
-XBRST in rst_src vlogic 0 sg13g2_buf_2
-XBSEL0 sel0 sel_src0 vlogic 0 sg13g2_buf_2
-XBSEL1 sel1 sel_src1 vlogic 0 sg13g2_buf_2
-XBSEL2 sel2 sel_src2 vlogic 0 sg13g2_buf_2
-XBSEL3 sel3 sel_src3 vlogic 0 sg13g2_buf_2
-XBSEL4 sel4 sel_src4 vlogic 0 sg13g2_buf_2
-XBGATE gate gate_src vlogic 0 sg13g2_buf_2
-XBISO iso iso_src vlogic 0 sg13g2_buf_2
-
-* fine-skew path
-XLINE in
-+ tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16
-+ tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ vbn_dl vbp_dl vddd 0 delay_line
-XMUX
-+ tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16
-+ tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
-+ sel4 sel3 sel2 sel1 sel0 delayed vddd 0 tap_mux
-XDRV delayed gate iso rst_g iso_g vb_drv vddd 0 reset_driver
-
-* switch gates of the front end as the load, photodiode at rest
-XFE pd int vrst rst_g iso_g 0 front_end
-RPD pd pdj 200
-CPD pdj 0 1p
-VRST0 vrst0 0 0.3
-RRST vrst0 vrst 5
+* reltol 1e-3 keeps the run inside its CPU share: at 1e-4 it took 8.9 CPU
+* minutes instead of 3.6 at typical, and single steps moved by up to 4 ps,
+* the mean step by 1 ps.
+.option reltol=1e-3
 
 * the slow_cold operating point fails without a shunt on every node; 1 Tohm adds about 2 nA
 .option rshunt=1e12
 
+* supplies, VDDL behind the logic rail header
+vvddd vddd 0 {vddd}
+vvdda vdda 0 {vdd}
+vground vss 0 0
+vpwrdn pwrdn 0 0
+xsupply pwrdn park_n vddd vddd vddl vss supply_switch
+.include $ROOT/bench/sequencer_load.inc
+
+* meters on the fine-skew path alone
+vline_meter vddl vddl_line 0
+vdriver_meter vddd vddd_driver 0
+
+* IREF from VDDA through a PMOS mirror, into the bias cell
+iref_source iref_gate 0 10u
+xiref_diode iref_gate iref_gate vdda vdda sg13_lv_pmos w=8u l=4u ng=1 m=1
+xiref_out iref iref_gate vdda vdda sg13_lv_pmos w=8u l=4u ng=1 m=1
+xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd vss bias
+
+* sequencer outputs through their kit buffers on VDDL
+vrst rst_source 0 pulse({vddd} 0 {slot + 2.1n} 50p 50p 1n {slot})
+vsel0 sel_source0 0 pulse(0 {vddd} {2*slot + 0.975n} 50p 50p {1*slot - 50p} {2*slot})
+vsel1 sel_source1 0 pulse(0 {vddd} {3*slot + 0.975n} 50p 50p {2*slot - 50p} {4*slot})
+vsel2 sel_source2 0 pulse(0 {vddd} {5*slot + 0.975n} 50p 50p {4*slot - 50p} {8*slot})
+vsel3 sel_source3 0 pulse(0 {vddd} {9*slot + 0.975n} 50p 50p {8*slot - 50p} {16*slot})
+vsel4 sel_source4 0 pulse(0 {vddd} {17*slot + 0.975n} 50p 50p {16*slot - 50p} {32*slot})
+vgate gate_source 0 {vddd}
+viso iso_source 0 0
+xbuf_rst in rst_source vddl vss sg13g2_buf_2
+xbuf_sel0 sel0 sel_source0 vddl vss sg13g2_buf_2
+xbuf_sel1 sel1 sel_source1 vddl vss sg13g2_buf_2
+xbuf_sel2 sel2 sel_source2 vddl vss sg13g2_buf_2
+xbuf_sel3 sel3 sel_source3 vddl vss sg13g2_buf_2
+xbuf_sel4 sel4 sel_source4 vddl vss sg13g2_buf_2
+xbuf_gate gate gate_source vddl vss sg13g2_buf_2
+xbuf_iso iso iso_source vddl vss sg13g2_buf_2
+
+* fine-skew path
+xline in
++ tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16
++ tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ vbn_dl vbp_dl vddl_line vss delay_line
+xmux
++ tap31 tap30 tap29 tap28 tap27 tap26 tap25 tap24 tap23 tap22 tap21 tap20 tap19 tap18 tap17 tap16
++ tap15 tap14 tap13 tap12 tap11 tap10 tap9 tap8 tap7 tap6 tap5 tap4 tap3 tap2 tap1 tap0
++ sel4 sel3 sel2 sel1 sel0 delayed vddl_line vss tap_mux
+xdriver delayed gate iso rst_g iso_g vb_drv vddd_driver vss reset_driver
+
+* front end switch gates as the load, photodiode at rest, wires as in the top level
+xfront pd int vrst rst_g iso_g vss front_end
+xw_rstg rst_g vss cparasitic C=15f
+xw_isog iso_g vss cparasitic C=10f
+rpd pd pd_junction 200
+cpd pd_junction vss 1p
+vvrst vrst_source 0 0.3
+rvrst vrst_source vrst 5
+
 .control
-save v(in) v(rst_g) i(vdut)
-tran 100p 225.1n
+save v(in) v(rst_g) i(vline_meter) i(vdriver_meter)
+tran 500p 266n
 
 * the first fall of IN is code 0
-meas tran vtop find v(in) at=1n
+meas tran vtop find v(in) at=7n
 let half = vtop / 2
 meas tran insertion trig v(in) val=$&half fall=1 targ v(rst_g) val=$&half fall=1
 let insertion_ps = insertion * 1e12
 echo "insertion_ps = $&insertion_ps"
 
-* idle current before the first edge, charge of one release and reset in slot 16
-meas tran idle avg i(vdut) from=0.3n to=1.1n
-meas tran slot16 integ i(vdut) from=113n to=120n
-let idle_ua = -idle * 1e6
-let charge_pc = (idle * 7n - slot16) * 1e12
-echo "idle_ua = $&idle_ua"
-echo "charge_pc = $&charge_pc"
+* path current at one window per microsecond: idle in the first slot, plus the
+* charge of one release and gate end (code 16 against its idle share). Both
+* spans are whole clock periods after the first, so the sequencer's ripple on
+* VDDL nets out.
+meas tran line_idle avg i(vline_meter) from=2n to=8n
+meas tran driver_idle avg i(vdriver_meter) from=2n to=8n
+meas tran line_slot integ i(vline_meter) from=136n to=144n
+meas tran driver_slot integ i(vdriver_meter) from=136n to=144n
+let idle = line_idle + driver_idle
+let window_charge = line_slot + driver_slot - idle * 8n
+let path_ua = (idle + window_charge / 1u) * 1e6
+let idle_ua = idle * 1e6
+let charge_pc = window_charge * 1e12
+echo "path_idle_ua = $&idle_ua"
+echo "path_charge_pc = $&charge_pc"
+echo "path_current_ua = $&path_ua"
 
 write skew.raw v(in) v(rst_g)
 .endc

@@ -48,4 +48,8 @@ foreach delay $delays code [lsearch -all $delays *] {
 }
 puts [format "step_min_ps = %.2f" [expr {[tcl::mathfunc::min {*}$steps] * 1e12}]]
 puts [format "step_max_ps = %.2f" [expr {[tcl::mathfunc::max {*}$steps] * 1e12}]]
-puts [format "range_ps = %.1f" [expr {([lindex $delays end] - [lindex $delays 0]) * 1e12}]]
+set range [expr {[lindex $delays end] - [lindex $delays 0]}]
+puts [format "range_ps = %.1f" [expr {$range * 1e12}]]
+
+# mean step, for the spread over corners
+puts [format "step_mean_ps = %.2f" [expr {$range / ($codes - 1) * 1e12}]]

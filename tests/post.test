@@ -203,6 +203,13 @@ test skew-steps {the smallest and largest steps and the range come out as built}
     list $status [figure $output step_min_ps] [figure $output step_max_ps] [figure $output range_ps]
 } -result {0 60.00 130.00 2800.0}
 
+test skew-mean-step {the mean step is the range over 31 steps, not over 32 codes} -body {
+    set folder [fresh skew_mean]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {3 150e-12}]]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [figure $output step_mean_ps]
+} -result {0 91.94}
+
 test skew-non-monotonic {a code that comes earlier than the one before shows as a negative step} -body {
     set folder [fresh skew_back]
     postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {15 -40e-12}]]
