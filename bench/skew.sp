@@ -8,9 +8,9 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 * phase.
 .param slot=8n
 
-* reltol 1e-3 keeps the run inside its CPU share: at 1e-4 it took 8.9 CPU
-* minutes instead of 3.6 at typical, and single steps moved by up to 4 ps,
-* the mean step by 1 ps.
+* The run uses reltol 1e-3 to stay inside its CPU share. At 1e-4 it took 8.9
+* CPU minutes instead of 3.6 at typical. Single steps moved by up to 4 ps at
+* typical and 6 ps at slow_cold, and the mean step read 1 and 3 ps higher.
 .option reltol=1e-3
 
 * the slow_cold operating point fails without a shunt on every node; 1 Tohm adds about 2 nA
@@ -74,7 +74,7 @@ rvrst vrst_source vrst 5
 
 .control
 save v(in) v(rst_g) i(vline_meter) i(vdriver_meter)
-tran 500p 266n
+tran 500p 270n
 
 * the first fall of IN is code 0
 meas tran vtop find v(in) at=7n
@@ -83,12 +83,13 @@ meas tran insertion trig v(in) val=$&half fall=1 targ v(rst_g) val=$&half fall=1
 let insertion_ps = insertion * 1e12
 echo "insertion_ps = $&insertion_ps"
 
-* path current at one window per microsecond: idle in the first slot, plus the
-* charge of one release and gate end (code 16 against its idle share). Both
-* spans are whole clock periods after the first, so the sequencer's ripple on
-* VDDL nets out.
-meas tran line_idle avg i(vline_meter) from=2n to=8n
-meas tran driver_idle avg i(vdriver_meter) from=2n to=8n
+* path current at one window per microsecond: idle after the last code, plus
+* the charge of one release and gate end (code 16 against its idle share).
+* Both spans are whole clock periods, so the sequencer's ripple on VDDL nets
+* out. The idle span comes last because VBP_DL follows the header's drop
+* slowly, through its 10 uA diode.
+meas tran line_idle avg i(vline_meter) from=266n to=270n
+meas tran driver_idle avg i(vdriver_meter) from=266n to=270n
 meas tran line_slot integ i(vline_meter) from=136n to=144n
 meas tran driver_slot integ i(vdriver_meter) from=136n to=144n
 let idle = line_idle + driver_idle
