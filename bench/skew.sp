@@ -35,7 +35,7 @@ xiref_out iref iref_gate vdda vdda sg13_lv_pmos w=8u l=4u ng=1 m=1
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd vss bias
 
 * sequencer outputs through their kit buffers on VDDL
-vrst rst_source 0 pulse({vddd} 0 {slot + 2.1n} 50p 50p 1n {slot})
+vrst rst_source 0 pulse({vddd} 0 {slot + 2.1n} 50p 50p 1n {slot} 32)
 vsel0 sel_source0 0 pulse(0 {vddd} {2*slot + 0.975n} 50p 50p {1*slot - 50p} {2*slot})
 vsel1 sel_source1 0 pulse(0 {vddd} {3*slot + 0.975n} 50p 50p {2*slot - 50p} {4*slot})
 vsel2 sel_source2 0 pulse(0 {vddd} {5*slot + 0.975n} 50p 50p {4*slot - 50p} {8*slot})
