@@ -369,3 +369,54 @@ The first planted layout fault drew the output load's units as dummies, which
 shorted OUT to VSS through the load's via stack, and extraction crashed
 instead of failing a row. It was replaced by a fault that leaves out the via
 stack to OUT, which the stability row catches at every corner.
+
+Largest skew step over the limit at slow_cold
+---------------------------------------------
+
+Two starved inverters a tap, with starving devices of about 100 uA behind
+2.4 um switches, let the switches and the drain charge of the starving devices
+set the edges, and the largest step read 143 ps at slow_cold. Each stage is
+now one starved inverter into a restoring inverter whose gates are the
+stage's load, with the delay-line diodes drawn as single fingers of the
+starving devices so that the mirror ratio holds at every corner. The largest
+step is 136 ps at slow_cold, still over 130 ps, because the restoring inverter
+and the switch turn-on make up about 45 % of each step and slow down like
+ordinary CMOS. Three recorded attempts are listed with the open row.
+
+Delay-line mirror ratio moved with the corner
+---------------------------------------------
+
+A diode of 0.25 um against starving fingers of 2 um gave 157 uA, 181 uA and
+137 uA at typical, slow_cold and fast_hot for a nominal 160 uA. Diodes of the
+same finger as the starving device fixed the ratio.
+
+Skew steps alternated with the clock phase
+------------------------------------------
+
+With 7 ns slots in the skew bench, odd and even codes met the sequencer's
+ripple on VDDL at different clock phases, and the steps alternated between
+81 ps and 106 ps at typical. The slots are now 8 ns (four clock periods) with
+RST falling just after a clock edge.
+
+Skew bench lost the last code
+-----------------------------
+
+At slow_cold the first new skew bench ended before code 31 reached RST_G, and
+the post script found 31 falls. Lengthening the run then gave 33 falls of IN,
+because the pulse source kept repeating. The run now extends past the last
+slot and the source stops after 32 pulses.
+
+Numerical scatter of the skew bench
+-----------------------------------
+
+At reltol 1e-3 single steps move by up to 4 ps at typical and 6 ps at
+slow_cold against reltol 1e-4, and the slow_cold mean step rises by 3 ps. The
+trapezoidal method at 1e-3 was far worse (steps of 94 ps to 191 ps), so the
+bench stays on gear. Reltol 1e-4 would take 9 to 14 CPU minutes a run.
+
+Insertion delay near its limit at slow_cold
+-------------------------------------------
+
+The insertion delay read 1.41 ns at slow_cold, because the tap mux alone
+takes 0.96 ns over six levels. Mux devices four times wider gained only 6 %,
+so the tap buffer was doubled instead, which gives 1.36 ns.
