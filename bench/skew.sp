@@ -16,6 +16,10 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 * the slow_cold operating point fails without a shunt on every node; 1 Tohm adds about 2 nA
 .option rshunt=1e12
 
+* some mismatch draws lose the operating point without a start on every bias line
+.nodeset v(vbn)=0.42 v(vbp)=0.6 v(vcasn)=0.42 v(vcasp)=0.53 v(iref)=0.42
++ v(vbn_dl)=0.53 v(vbp_dl)=0.53 v(vb_drv)=0.48
+
 * supplies, VDDL behind the logic rail header
 vvddd vddd 0 {vddd}
 vvdda vdda 0 {vdd}
