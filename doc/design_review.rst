@@ -36,13 +36,13 @@ from the second reading.
      - RST and ISO are parked high in power-down and under RST_N, and the wake
        count ends with the dark reset and auto-zero of a normal window.
      - wake bench, power-down during a full-scale integration and a cold start
-       (met at typical, listed as open at slow_cold and fast_hot)
+       (met at every corner)
    * - R3
      - IREF kept flowing in power-down, 11.3 uA against 2 uA.
      - serious
      - The bias cell opens the IREF path in power-down. Benches source IREF
        through a PMOS mirror from VDDA, and the figure counts it.
-     - powerdown bench (IREF reads 0.01 uA; the row misses on VDDD leakage)
+     - powerdown bench (met at fast_hot, with IREF at 0.01 uA)
    * - R4
      - The sequencer's leakage and 500 MHz power were in no measured figure.
      - serious
@@ -92,8 +92,8 @@ from the second reading.
      - INT's reset left 0.13 % of full scale after an overload.
      - moderate
      - The stiff VRST and a 25-cycle reset give more than nine time constants.
-     - wake bench, overloaded window followed by a dark one (reads 1.8 mV at
-       OUT at typical against 0.4 mV, listed as open)
+     - wake bench, overloaded window followed by a dark one (under 0.1 mV at
+       OUT at every corner, after the dark reset was extended, see W1)
    * - R12
      - The gate-edge budget was misadded.
      - moderate
