@@ -26,7 +26,7 @@ proc bench_script {bench crossings} {
     global config logFolder
     set lines {}
     foreach crossing $crossings {
-        lappend lines "signoff sim $config $bench --corner $crossing > $logFolder/$bench.$crossing.log 2>&1\
+        lappend lines "signoff sim $config $bench --corner $crossing --samples 0 > $logFolder/$bench.$crossing.log 2>&1\
             || echo failed > $logFolder/$bench.$crossing.failed"
     }
     return [join $lines \n]
