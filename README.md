@@ -28,6 +28,8 @@ sequencer times every phase, and PWRDN drops the macro to leakage.
             +-----------+      +-----------+       | C_INT 2 pF         |
              READY, HOLD             |             +--------------------+
                                      +--> OUT, to the ADC's 1 pF
+
+  VDDD --> supply_switch --> VDDL (sequencer, delay_line, tap_mux), off in power-down
 ```
 
 ## Results
@@ -74,24 +76,45 @@ the synthesised netlist, with an estimated clock net and no clock tree.
 The project needs the tools of an IHP SG13G2 analog flow on the PATH: ngspice
 with its XSPICE code models (d_cosim), Verilator (the whole-channel decks load
 a Verilator build of the sequencer through ngspice's vlnggen), Icarus Verilog
-for the logic testbenches, xschem, Yosys, OpenSTA (`sta`), a C++ compiler,
-Tcl 8.6 with tcllib, and `signoff`, the sign-off command that judges every
-figure against the specification's limits. The kit
-is found through `PDK_ROOT`. Only a run whose last line reads `SIGNOFF PASS` is
-signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+for the logic testbenches, xschem, Magic, Netgen, KLayout with its Python
+module (`PYTHON_EXE`), Yosys, OpenSTA (`sta`), a C++ compiler, Tcl 8.6 with
+tcllib, and `signoff`, the sign-off command that judges every figure against
+the specification's limits. The kit is found through `PDK_ROOT`. Only a run
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
-```
-make typ SKEW=12    # whole channel at typical, prints the held output
-make check          # the test command: builds, runs the Tcl tests and signoff run
-```
+| Command | What it runs |
+|---|---|
+| `make typ SKEW=12` | the whole channel at typical, prints the held output |
+| `make check` | the test command: builds everything, runs the Tcl tests and `signoff run` on every configuration in signoff/ |
+| `make corners` | `signoff run signoff/isslume.toml`: the three corners and the fixed-seed mismatch rows |
+| `make layout` | draws the amplifier core with Magic into build/layout and writes its LEF |
+| `make drc`, `make lvs`, `make pex` | signoff's checks of the drawn amplifier (signoff/amplifier.toml) |
+| `make layout-png` | renders doc/amplifier_layout.png from the GDS with KLayout |
+| `make seq` | the sequencer testbench and the Icarus reset test, on the RTL and the netlist |
+| `make crossings` | each block's shortest bench at the crossings, written to doc/crossings.rst (not in CI) |
+| `make accuracy` | the channel deck's first two windows at reltol 1e-3 and 1e-4 (not in CI) |
 
 `make check` is what CI runs (`.ci/run` installs the distribution packages,
 checks for the other tools and calls it). It netlists the xschem cells into
-`build/design`, compiles the sequencer for d_cosim, synthesises it onto the
-kit's standard cells, runs the Tcl tests (`tests/all.tcl`, which ends with a
-line `N passed, N failed`), runs `signoff run signoff/isslume.toml`, and prints
-the open items.
+`build/design`, draws the amplifier's GDS and LEF, compiles the sequencer for
+d_cosim, synthesises it onto the kit's standard cells, runs the Tcl tests (`tests/all.tcl`, which ends with a
+line `N passed, N failed`), runs `signoff run` on signoff/isslume.toml and
+signoff/amplifier.toml, and prints the open items.
+
+## Views
+
+| View | Where | Made by |
+|---|---|---|
+| schematics | design/*.sch, design/*.sym | drawn in xschem's format |
+| SPICE top level | design/isslume.spice | written by hand |
+| netlists | build/design | xschem, `make netlist` |
+| amplifier layout and LEF | build/layout | layout/amplifier.tcl in Magic, `make layout` |
+| extracted amplifier | build/signoff | signoff, from the layout |
+| sequencer RTL | rtl/ | written by hand |
+| sequencer netlist | build/synth | Yosys on the kit's standard cells |
+| datasheet | doc/datasheet.rst | written by hand, figures from the runs it names |
+| real-number model | not built yet | |
 
 ## CI time
 
@@ -122,10 +145,11 @@ them.
 
 | Folder | Contents |
 |---|---|
-| design/ | xschem leaf cells and symbols, the SPICE top level `isslume.spice`, and in design/generators the scripts that write the skew-path, amplifier and bias schematics (`make schematics`) |
+| design/ | xschem leaf cells and symbols, and the SPICE top level `isslume.spice` |
+| layout/ | the Magic Tcl script that draws the amplifier core, and the KLayout step that adds the resistor's EXTBlock layer |
 | rtl/ | the sequencer and its d_cosim wrapper |
 | bench/ | ngspice decks, the sequencer include and the logic testbenches |
 | scripts/ | Tcl measurement, netlist, synthesis and power scripts |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tcltest suites, with their inputs in tests/cases |
-| doc/ | datasheet, design review table, design failure notes |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tests/ | tcltest suites, with their inputs in tests/cases and the planted faults in tests/faults |
+| doc/ | datasheet, design review table, design failure notes, crossings table, layout picture |
