@@ -26,8 +26,7 @@ proc bench_script {bench crossings} {
     global config logFolder
     set lines {}
     foreach crossing $crossings {
-        lappend lines "signoff sim $config $bench --corner $crossing --samples 0 > $logFolder/$bench.$crossing.log 2>&1\
-            || echo failed > $logFolder/$bench.$crossing.failed"
+        lappend lines "signoff sim $config $bench --corner $crossing --samples 0 > $logFolder/$bench.$crossing.log 2>&1 || true"
     }
     return [join $lines \n]
 }
@@ -52,23 +51,26 @@ proc verdicts {log bench crossing} {
     return $result
 }
 
-file mkdir $logFolder
-foreach file [glob -nocomplain $logFolder/*] {
-    file delete $file
-}
-set benches {}
-foreach {block bench} $blocks {
-    if {$bench ni $benches} {
-        lappend benches $bench
+# -report writes the table again from the logs of the last run
+if {$argv ne "-report"} {
+    file mkdir $logFolder
+    foreach file [glob -nocomplain $logFolder/*] {
+        file delete $file
     }
-}
-set pipes {}
-foreach bench $benches {
-    puts "crossings: $bench at [join $crossings {, }]"
-    lappend pipes [open [list |sh -c [bench_script $bench $crossings]] r]
-}
-foreach pipe $pipes {
-    close $pipe
+    set benches {}
+    foreach {block bench} $blocks {
+        if {$bench ni $benches} {
+            lappend benches $bench
+        }
+    }
+    set pipes {}
+    foreach bench $benches {
+        puts "crossings: $bench at [join $crossings {, }]"
+        lappend pipes [open [list |sh -c [bench_script $bench $crossings]] r]
+    }
+    foreach pipe $pipes {
+        close $pipe
+    }
 }
 
 set failures 0
@@ -82,8 +84,9 @@ foreach {block bench} $blocks {
             set log [read $channel]
             close $channel
         }
+        # signoff sim also exits non-zero on a missed row, which is a verdict
         set found [verdicts $log $bench $crossing]
-        if {[file exists $logFolder/$bench.$crossing.failed] || [llength $found] == 0} {
+        if {[llength $found] == 0 || [string match "*not measured*" $log]} {
             incr failures
             set found [list [list "" "" "run failed, see $logFile"]]
         }
