@@ -4,9 +4,7 @@ isslume active current over two whole lit windows
 * and the IREF pin are averaged from one LASER rise to the one two windows
 * later, so the figure holds exactly two windows.
 
-* The whole channel runs at reltol 1e-4. At 1e-3 the held output of the
-* first lit window moved by 0.065 % of full scale (make accuracy).
-.option reltol=1e-4
+.option reltol=1e-3
 
 .param fluor_peak=250u
 

@@ -13,14 +13,14 @@ set vectors {v(adc) v(seq_hold)}
 if {[catch {
     spicedeck::environment
     set body [spicedeck::body bench/channel.sp]
-    if {![regexp -line {^\.option reltol=\S+$} $body]} {
-        error "bench/channel.sp has no line '.option reltol=...'"
+    if {![regexp -line {^\.option reltol=1e-3$} $body]} {
+        error "bench/channel.sp has no line '.option reltol=1e-3'"
     }
     regsub {\.control.*$} $body {} body
 
     set decks {}
     foreach tolerance {1e-3 1e-4} {
-        set caseBody [regsub -line {^\.option reltol=\S+$} $body ".option reltol=$tolerance"]
+        set caseBody [regsub -line {^\.option reltol=1e-3$} $body ".option reltol=$tolerance"]
         append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\n"
         append caseBody "write accuracy_$tolerance.raw $vectors\n.endc\n"
         lappend decks accuracy_$tolerance \
