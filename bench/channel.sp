@@ -9,9 +9,10 @@ isslume whole channel: 15 ns fluorescence at COARSE 8 and 16 after a dark window
 .param seq_fine=0
 .param first_window=0.8232u
 
-* The whole channel runs at reltol 1e-3: at 1e-4 the 32-stage delay line's
-* edges alone took 700 time points a window, which put the run over its
-* CPU budget.
+* The whole channel runs at reltol 1e-3. At 1e-4 the wake bench's power-down
+* case lost its operating point at slow_cold and the channel run went past its
+* CPU budget, although the held output moves by 0.065 % of full scale between
+* the two (make accuracy).
 .option reltol=1e-3
 
 .include $ROOT/design/isslume.spice

@@ -14,9 +14,10 @@ isslume wake-up: cold release, power-down during a full-scale integration, overl
 * fluorescence has died away, so a steady 10 uA of background light fills
 * those windows instead (177 mV at INT in 200 ns).
 
-* The whole channel runs at reltol 1e-3: at 1e-4 the 32-stage delay line's
-* edges alone took 700 time points a window, which put the run over its
-* CPU budget.
+* The whole channel runs at reltol 1e-3. At 1e-4 the wake bench's power-down
+* case lost its operating point at slow_cold and the channel run went past its
+* CPU budget, although the held output moves by 0.065 % of full scale between
+* the two (make accuracy).
 .option reltol=1e-3
 
 .param fluor_peak=330u background=10u

@@ -420,3 +420,32 @@ Insertion delay near its limit at slow_cold
 The insertion delay read 1.41 ns at slow_cold, because the tap mux alone
 takes 0.96 ns over six levels. Mux devices four times wider gained only 6 %,
 so the tap buffer was doubled instead, which gives 1.36 ns.
+
+Whole-channel decks at reltol 1e-3
+----------------------------------
+
+The whole-channel decks run at reltol 1e-3 to save time and had never been
+compared with 1e-4. ``make accuracy`` ran the first two windows of the channel
+deck at both settings at typical, on the extracted amplifier and the
+power-gated macro:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Held at reltol 1e-3
+     - Held at reltol 1e-4
+   * - dark, COARSE 8
+     - 298.94 mV
+     - 298.93 mV
+   * - lit, COARSE 8
+     - 595.36 mV
+     - 595.10 mV
+
+The lit window differs by 0.26 mV at OUT, 0.065 % of full scale, which is
+more than the 0.05 % allowed for the simulator's tolerance. The same
+comparison on the first cut had given 0.0035 %. The decks were moved to
+reltol 1e-4, but the wake bench's power-down case then lost its operating
+point at slow_cold ("timestep too small") and the channel run at fast_hot went
+past its 6 CPU minutes, so the decks stay at 1e-3 and the difference is
+listed as open.
