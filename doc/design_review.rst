@@ -278,15 +278,20 @@ run that now covers it.
      - The gate_edge, channel and stability benches reached their operating
        point only through ngspice's transient fallback.
      - moderate
-     - Nodesets that match the parked state.
-     - signoff's run logs of those benches
+     - The stability bench sets nodesets of the parked auto-zero state, and
+       the gate-edge bench starts with ISO parked high, as the sequencer
+       parks it. gate_edge and channel now reach their operating point by
+       gmin stepping, without the transient fallback.
+     - run logs of those benches at every corner
    * - C8
      - The whole-channel decks run at reltol 1e-3 and were never compared
        with 1e-4.
      - moderate
      - The first two windows of the channel deck were run at both settings
-       once and compared on the held output.
-     - design failure notes, simulator accuracy
+       once. The lit window differs by 0.065 % of full scale, more than
+       0.05 %. At 1e-4 the wake bench lost its operating point at slow_cold,
+       so the decks stay at 1e-3 and the case is listed as open.
+     - ``make accuracy``; design failure notes
    * - C9
      - The leaf schematics were written by scripts, which made those scripts
        the sources.
