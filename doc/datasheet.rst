@@ -82,8 +82,9 @@ opens the IREF path and turns off every bias line. The power-down current is
 specified with CLK stopped.
 
 At PWRDN release the header closes first. The sequencer's park is released
-only once VDDL has settled, 48 ns to 88 ns after the release over the
-corners. After the park's release, and after RST_N is released, the sequencer
+only once VDDL has settled within 1 % of VDDD, 48 ns to 88 ns after the
+release over the corners (read from the waveforms of the wake bench's cold
+case, not printed by a bench). After the park's release, and after RST_N is released, the sequencer
 counts 400 cycles before the first window. AZ rises at count 100, ISO falls at
 count 390 and READY rises with the first LASER at count 400. The first sample
 is taken 1.40 us plus 2C ns after the park's release. After the supplies ramp, RST_N must stay
