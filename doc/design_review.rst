@@ -280,9 +280,10 @@ run that now covers it.
      - moderate
      - The stability bench sets nodesets of the parked auto-zero state, and
        the gate-edge bench starts with ISO parked high, as the sequencer
-       parks it. gate_edge and channel now reach their operating point by
-       gmin stepping, without the transient fallback.
-     - run logs of those benches at every corner
+       parks it. gate_edge and stability now reach their operating point
+       without the transient fallback. channel, inl and skew still fall back
+       on it at some corner, which is listed as open.
+     - signoff's notes in the CI run
    * - C8
      - The whole-channel decks run at reltol 1e-3 and were never compared
        with 1e-4.
