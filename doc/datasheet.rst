@@ -160,10 +160,12 @@ Pins
 Characteristics
 ---------------
 
-Figures from one ``signoff run signoff/isslume.toml`` on the schematics
-(nothing is drawn yet), at typical (tt, 1.2 V, 27 C) and at the worse of
-slow_cold (ss, 1.08 V, 0 C) and fast_hot (ff, 1.32 V, 85 C). The read noise is
-a .noise estimate at 85 C. Values that miss their limit are marked.
+Figures from the CI run of ``signoff run signoff/isslume.toml`` at typical
+(tt, 1.2 V, 27 C) and at the worse of slow_cold (ss, 1.08 V, 0 C) and
+fast_hot (ff, 1.32 V, 85 C). The amplifier is simulated from its extracted
+layout and every other block from its schematic, except the fine-skew rows,
+whose bench holds no amplifier. The read noise is a .noise estimate at 85 C.
+Values that miss their limit are marked.
 
 .. list-table::
    :header-rows: 1
@@ -176,62 +178,62 @@ a .noise estimate at 85 C. Values that miss their limit are marked.
      - Unit
    * - Read noise at INT, per sample, 85 C
      - 90 max
-     - 82.5
-     - 90.7 (missed)
+     - 72.3
+     - 74.2
      - uV rms
    * - INL at the hold instant, of 200 mV at INT
      - 0.2 max
-     - 0.007
-     - 0.100
+     - 0.037
+     - 0.086
      - % FS
    * - Gate-edge time constant
      - 500 max
-     - 293
-     - 293
+     - 286
+     - 324
      - ps
    * - Fine skew step
      - 65 to 130
-     - 98.6 to 101.0
-     - 82.4 to 143.0 (missed)
+     - 83.5 to 97.5
+     - 65.8 to 136.6 (missed at slow_cold)
      - ps
    * - Fine skew range, code 0 to 31
      - 2000 min
-     - 3091
-     - 2582
+     - 2777
+     - 2167
      - ps
    * - Insertion delay, code 0
      - 1.5 max
-     - 0.82
-     - 1.32
+     - 0.84
+     - 1.37
      - ns
-   * - Wake-up, PWRDN release to a settled first sample
+   * - Wake-up, PWRDN release to a settled first sample, COARSE 127
      - 2 max
-     - 1.42
-     - 2.42 (missed)
+     - 1.717
+     - 1.745
      - us
    * - Power-down current, VDDA, VDDD and IREF, CLK stopped, fast_hot
      - 2 max
      -
-     - 5.54 (missed)
+     - 0.461
      - uA
    * - Active current, one window per microsecond
      - 0.7 max
-     - 0.472
+     - 0.494
      -
      - mA
    * - Amplifier phase margin
      - 60 min
+     - 74.6
      - 68.4
-     - 57.9 (missed)
      - deg
    * - Bias settling from a 1 us supply ramp
      - 5 max
      - 1.01
-     - 1.20
+     - 1.09
      - us
    * - Offset after auto-zero at INT, sigma of 8 samples
      - reported
-     - 0.015
+     - 0.025
      -
      - mV
 

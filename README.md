@@ -34,42 +34,47 @@ sequencer times every phase, and PWRDN drops the macro to leakage.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/isslume.toml` on the
-schematics (no block is drawn yet), with the sequencer as RTL under d_cosim
-and its output stages as transistors. The worst corner is given where the row
-holds at every corner. Gate-edge values were recomputed by the current
-gate-edge post script from that run's records, after its first version could
-not fit the slow_cold tail. Rows that miss are listed in `signoff/pending`.
+Every figure below comes from the CI run of `make check` on a clean clone of
+the code that this table describes (`signoff run signoff/isslume.toml`, 20
+minutes of wall time on 8 cores). "Extracted" means that the amplifier was
+simulated from its extracted layout (capacitance only) and every other block
+from its schematic. The sequencer runs as RTL under d_cosim with its output
+stages as transistors. The worst corner is given where the row holds at every
+corner. Rows that miss are listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Source | Status |
 |---|---|---|---|---|---|
-| read noise at INT, 85 C | 90 uV max | 82.5 uV | 90.7 uV (fast_hot) | schematic, .noise estimate | missed at fast_hot |
-| read noise, stretch | 70 uV max | 82.5 uV | 90.7 uV | schematic, .noise estimate | stretch, missed |
-| INL at the hold instant | 0.2 % FS max | 0.007 % | 0.100 % (slow_cold) | schematic | met |
-| gate-edge time constant | 500 ps max | 293 ps | 293 ps (typical) | schematic | met |
-| fine skew, smallest step | 65 ps min | 98.6 ps | 82.4 ps (fast_hot) | schematic | met |
-| fine skew, largest step | 130 ps max | 101.0 ps | 143.0 ps (slow_cold) | schematic | missed at slow_cold |
-| fine skew range | 2000 ps min | 3091 ps | 2582 ps (fast_hot) | schematic | met |
-| smallest step, 8 mismatch samples | 65 ps min | 75.3 ps | | schematic | met |
-| largest step, 8 mismatch samples | 130 ps max | 117.5 ps | | schematic | met |
-| range, 8 mismatch samples | 2000 ps min | 3011 ps | | schematic | met |
-| wake-up to a settled first sample | 2 us max | 1.419 us | 2.419 us (slow_cold, fast_hot) | schematic | missed at two corners |
-| power-down current, fast_hot | 2 uA max | | 5.54 uA | schematic, sequencer as standard cells | missed |
-| active current, typical | 0.7 mA max | 0.472 mA | | schematic and OpenSTA | met |
-| lifetime from the whole channel, typical | 2 % max | 0.58 % | | schematic | met |
-| lifetime from the whole channel | 3 % max | 0.58 % | 0.77 % (fast_hot) | schematic | met |
-| amplifier phase margin | 60 deg min | 68.4 deg | 57.9 deg (slow_cold) | schematic | missed at slow_cold |
-| bias start-up | 5 us max | 1.01 us | 1.20 us (slow_cold) | schematic | met |
-| offset after auto-zero, sigma | reported | 0.015 mV | | schematic, 8 samples | reported |
+| read noise at INT, 85 C | 90 uV max | 72.3 uV | 74.2 uV (fast_hot) | extracted, .noise estimate | met |
+| read noise, stretch | 70 uV max | 72.3 uV | 74.2 uV (fast_hot) | extracted, .noise estimate | stretch, missed |
+| INL at the hold instant | 0.2 % FS max | 0.037 % | 0.086 % (fast_hot) | extracted | met |
+| gate-edge time constant | 500 ps max | 286 ps | 324 ps (fast_hot) | extracted | met |
+| fine skew, smallest step | 65 ps min | 83.5 ps | 65.8 ps (fast_hot) | schematic | met |
+| fine skew, largest step | 130 ps max | 97.5 ps | 136.6 ps (slow_cold) | schematic | missed at slow_cold |
+| fine skew range | 2000 ps min | 2777 ps | 2167 ps (fast_hot) | schematic | met |
+| smallest step, 8 mismatch samples | 65 ps min | 66.9 ps | | schematic | met |
+| largest step, 8 mismatch samples | 130 ps max | 111.7 ps | | schematic | met |
+| range, 8 mismatch samples | 2000 ps min | 2580 ps | | schematic | met |
+| wake-up to a settled first sample, COARSE 127 | 2 us max | 1.717 us | 1.745 us (slow_cold) | extracted | met |
+| power-down current, fast_hot, CLK stopped | 2 uA max | | 0.461 uA | extracted, sequencer as standard cells | met |
+| active current, typical | 0.7 mA max | 0.494 mA | | extracted and OpenSTA | met |
+| lifetime from the whole channel, typical | 2 % max | 0.091 % | | extracted | met |
+| lifetime from the whole channel | 3 % max | 0.091 % | 0.164 % (fast_hot) | extracted | met |
+| amplifier phase margin | 60 deg min | 74.6 deg | 68.4 deg (slow_cold) | extracted | met |
+| bias start-up | 5 us max | 1.01 us | 1.09 us (slow_cold) | extracted | met |
+| offset after auto-zero, sigma | reported | 0.025 mV | | extracted, 8 samples | reported |
 | model against transistors | 1 % FS max | | | | model not built |
 | lifetime from the model, stretch | 5 % max | | | | model not built |
 | sequencer testbench failures | 0 | 0 | | RTL in Icarus | met |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
 | flow setup and hold slack, violations | 0 ns min, 0 | | | | flow not built |
 
-The active current is 235 uA of analog blocks and output stages from a
-transistor run of two windows and 237 uA of sequencer logic from OpenSTA on
-the synthesised netlist, with an estimated clock net and no clock tree.
+The amplifier's own configuration, `signoff/amplifier.toml`, ends SIGNOFF PASS
+in the same run: zero DRC errors, an LVS match, extraction, its LEF, and its
+phase margin of 74.6, 68.4 and 72.8 degrees at typical, slow_cold and
+fast_hot. The active current is 265.7 uA of analog blocks and output stages
+from a transistor run of two windows and 228.3 uA of sequencer logic from
+OpenSTA on the synthesised netlist, with an estimated clock net and no clock
+tree. The crossings are in doc/crossings.rst.
 
 ## Running it
 
@@ -118,28 +123,28 @@ signoff/amplifier.toml, and prints the open items.
 
 ## CI time
 
-One `signoff run` took 26.5 minutes of wall time and 188 CPU minutes on 8
-cores. The figures below are the summed run times of each bench's ngspice
-processes in that run, while the machine was fully loaded, so they overstate
-the CPU time of a quiet run.
+The final `.ci/run` on a clean clone took 20.1 minutes of wall time and 124
+CPU minutes on 8 cores. The figures below are the summed wall times of each
+bench's runs in that `signoff run`, on a fully loaded machine, so they
+overstate the CPU time of a quiet run.
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
-| skew | 3 corners and 8 mismatch samples | 136 |
-| wake | 3 corners, 3 cases each | 22 (wall, cases side by side) |
-| channel | 3 corners | 16 |
-| powerdown | fast_hot | 10 (before the transient was halved) |
-| active | typical | 6.5 |
-| gate_edge | 3 corners | 3.7 |
-| inl | 3 corners | 3.0 |
-| noise, stability, startup | 3 corners each | 1.4 |
-| offset | 8 mismatch samples | 0.7 |
+| skew | 3 corners and 8 mismatch samples | 48.2 |
+| wake | 3 corners, 3 cases each side by side | 22.4 |
+| channel | 3 corners | 19.5 |
+| active | typical, with OpenSTA | 8.4 |
+| inl | 3 corners | 6.3 |
+| gate_edge | 3 corners | 4.8 |
+| powerdown | fast_hot | 2.9 |
+| offset | 8 mismatch samples | 1.3 |
+| stability, noise, startup | 3 corners each | 2.5 |
 | seq, seq_reset | one each | under 0.1 |
 
-The skew bench is over its 4-minute share per run, which is on the pending
-list. The benches `typ` (for `make typ`) and `seq_cosim` (a short check of the
-co-simulated sequencer) are not run by `signoff run`, because no row uses
-them.
+The planted faults took another 1.6 minutes of wall time, and the amplifier's
+configuration (drc, lvs, pex, lef, its stability row and its fault) under one
+minute. The benches `typ`, `seq_cosim` and `accuracy` are not run by
+`signoff run`, because no row uses them.
 
 ## Layout of the project
 
