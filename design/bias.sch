@@ -251,11 +251,13 @@ C {lab_pin.sym} 20 7830 0 1 {name=l151 lab=pre_b}
 C {lab_pin.sym} -20 7800 0 0 {name=l152 lab=pd_dly}
 C {lab_pin.sym} 20 7770 0 1 {name=l153 lab=VDDD}
 C {lab_pin.sym} 20 7800 0 1 {name=l154 lab=VDDD}
+T {minimum gate: drives only the precharge device's gate} 60 7760 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 8000 0 0 {name=MGN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 7970 0 1 {name=l155 lab=pre_b}
 C {lab_pin.sym} -20 8000 0 0 {name=l156 lab=pdd_b}
 C {lab_pin.sym} 20 8030 0 1 {name=l157 lab=npre}
 C {lab_pin.sym} 20 8000 0 1 {name=l158 lab=VSS}
+T {series pair at minimum: the gate switches once per wake} 60 7960 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 8200 0 0 {name=MGN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 8170 0 1 {name=l159 lab=npre}
 C {lab_pin.sym} -20 8200 0 0 {name=l160 lab=pd_dly}

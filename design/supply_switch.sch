@@ -13,6 +13,7 @@ C {iopin.sym} -600 -440 0 1 {name=p5 lab=VDDL}
 C {iopin.sym} -600 -400 0 1 {name=p6 lab=VSS}
 T {header and its gate drive} -300 -340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {minimum inverter, one gate load} 60 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -270 0 1 {name=l1 lab=PD_B}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=PWRDN}
 C {lab_pin.sym} 20 -330 0 1 {name=l3 lab=VDDD}
@@ -67,6 +68,7 @@ C {lab_pin.sym} 20 870 0 1 {name=l35 lab=VDDD}
 C {lab_pin.sym} 20 900 0 1 {name=l36 lab=VDDD}
 T {long pair: bounds the crossing current while the timer ramps} 60 890 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN4 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MP4} 60 990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 970 0 1 {name=l37 lab=TIMER_B}
 C {lab_pin.sym} -20 1000 0 0 {name=l38 lab=TIMER}
 C {lab_pin.sym} 20 1030 0 1 {name=l39 lab=VSS}
@@ -78,17 +80,20 @@ C {lab_pin.sym} 20 1120 0 1 {name=l43 lab=VDDD}
 C {lab_pin.sym} 20 1150 0 1 {name=l44 lab=VDDD}
 T {sharpens the edge} 60 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1250 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width, equal edges} 60 1240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1220 0 1 {name=l45 lab=RAIL_UP}
 C {lab_pin.sym} -20 1250 0 0 {name=l46 lab=TIMER_B}
 C {lab_pin.sym} 20 1280 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l48 lab=VSS}
 T {PARK_N = RST_N and RAIL_UP} -300 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1400 0 0 {name=MP6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {parallel pull-ups at 1 um match the 2 um series NMOS} 60 1390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1430 0 1 {name=l49 lab=PARK}
 C {lab_pin.sym} -20 1400 0 0 {name=l50 lab=RAIL_UP}
 C {lab_pin.sym} 20 1370 0 1 {name=l51 lab=VDDD}
 C {lab_pin.sym} 20 1400 0 1 {name=l52 lab=VDDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1500 0 0 {name=MP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MP6} 60 1490 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1530 0 1 {name=l53 lab=PARK}
 C {lab_pin.sym} -20 1500 0 0 {name=l54 lab=RST_N}
 C {lab_pin.sym} 20 1470 0 1 {name=l55 lab=VDDD}
@@ -111,6 +116,7 @@ C {lab_pin.sym} 20 1820 0 1 {name=l67 lab=VDDD}
 C {lab_pin.sym} 20 1850 0 1 {name=l68 lab=VDDD}
 T {drives the sequencer's park net} 60 1840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1950 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the PMOS width} 60 1940 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1920 0 1 {name=l69 lab=PARK_N}
 C {lab_pin.sym} -20 1950 0 0 {name=l70 lab=PARK}
 C {lab_pin.sym} 20 1980 0 1 {name=l71 lab=VSS}
