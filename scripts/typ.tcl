@@ -14,10 +14,40 @@ if {$checkOnly} {
     exit 0
 }
 
-if {[catch {exec signoff sim signoff/isslume.toml typ --corner typical --at skew=$skew 2>@1} output]} {
-    puts stderr "typ: the whole-channel run failed\n$output"
+# Runs COMMAND, printing the elapsed time every 30 s; returns {status output}.
+proc run_with_progress {command} {
+    set pipe [open |[concat $command [list 2>@1]] r]
+    fconfigure $pipe -blocking 0
+    set ::progress(output) ""
+    set ::progress(seconds) 0
+    fileevent $pipe readable [list apply {{pipe} {
+        append ::progress(output) [read $pipe]
+        if {[eof $pipe]} {
+            fconfigure $pipe -blocking 1
+            set ::progress(status) [expr {[catch {close $pipe}] ? 1 : 0}]
+        }
+    }} $pipe]
+    set ticker [list apply {{self} {
+        incr ::progress(seconds) 30
+        puts "typ: running, $::progress(seconds) s"
+        flush stdout
+        set ::progress(after) [after 30000 [list {*}$self $self]]
+    }}]
+    set ::progress(after) [after 30000 [list {*}$ticker $ticker]]
+    vwait ::progress(status)
+    after cancel $::progress(after)
+    return [list $::progress(status) $::progress(output)]
+}
+
+puts "typ: whole channel at typical, COARSE $skew, a dark window and a lit one"
+puts "typ: signoff sim signoff/isslume.toml typ --corner typical --at skew=$skew (about 5 CPU minutes)"
+flush stdout
+set output [run_with_progress [list signoff sim signoff/isslume.toml typ --corner typical --at skew=$skew]]
+if {[lindex $output 0] != 0} {
+    puts stderr "typ: the whole-channel run failed\n[lindex $output 1]"
     exit 1
 }
+set output [lindex $output 1]
 
 # signoff sim prints the bench's figures as one line: "typ typical skew=12.0: a=1, b=2"
 if {![regexp -line {^typ typical[^:]*: (.*)$} $output -> figures]} {
