@@ -1,13 +1,16 @@
 namespace eval held {}
 
 # The ADC's sample at each fall of HOLD: a list of {time volts}.
+# The capacitor is read 1 ns after HOLD crosses LEVEL, once the switch is open
+# and its charge injection has landed. At the crossing itself the switch is
+# half off, and the reading depends on where the crossing falls in the glitch.
 proc held::samples {raw hold out level} {
     set times [rawfile::vector $raw time]
     set holdValues [rawfile::vector $raw $hold]
     set outValues [rawfile::vector $raw $out]
     set result {}
     foreach instant [measure::crossings $times $holdValues $level fall] {
-        lappend result [list $instant [measure::at $times $outValues $instant]]
+        lappend result [list $instant [measure::at $times $outValues [expr {$instant + 1e-9}]]]
     }
     return $result
 }

@@ -173,6 +173,28 @@ test typ-referred {the lit sample less the dark one, halved, is the signal at IN
     list $status [format %.1f [figure $output held_int_mv]] [format %.1f [figure $output held_out_mv]]
 } -result {0 100.0 502.0}
 
+test typ-after-switch {the capacitor is read once the switch has opened, with its injection} -body {
+    set folder [fresh typ_injection]
+    set edges [dict create v(adc) {0.3} v(seq_hold) {0}]
+    foreach {start value kick} {0 0.302 0.0054 1e-6 0.502 0.0031} {
+        dict lappend edges v(adc) [list [expr {$start + 0.5e-6}] $value] \
+            [list [expr {$start + 0.6e-6 + 100e-12}] [expr {$value + $kick}]]
+        dict lappend edges v(seq_hold) [list [expr {$start + 0.5e-6}] 1.2] [list [expr {$start + 0.6e-6}] 0]
+    }
+    postcase::write [file join $folder typ.raw] [postcase::record 2e-6 20e-9 $edges]
+    lassign [run_post typ_post.tcl $folder] status output
+    list $status [format %.1f [figure $output dark_out_mv]] [format %.1f [figure $output held_out_mv]]
+} -result {0 307.4 505.1}
+
+test typ-hold-at-end {a HOLD fall within 1 ns of the end of the record fails} -body {
+    set folder [fresh typ_end]
+    set edges [dict create v(adc) {0.3} v(seq_hold) {0}]
+    dict lappend edges v(seq_hold) [list 0.5e-6 1.2] [list 0.6e-6 0] [list 1.5e-6 1.2] [list 1.9995e-6 0]
+    postcase::write [file join $folder typ.raw] [postcase::record 2e-6 20e-9 $edges]
+    lassign [run_post typ_post.tcl $folder] status output
+    list $status [string match {*outside*} $output]
+} -result {1 1}
+
 test typ-missing-window {one sample instead of two fails} -body {
     set folder [fresh typ_short]
     postcase::write [file join $folder typ.raw] [postcase::held_series {0.302}]
