@@ -20,7 +20,7 @@ build/layout/amplifier.gds build/layout/amplifier.lef &: layout/amplifier.tcl la
 drc lvs pex: layout netlist
 	signoff run signoff/amplifier.toml --only $@
 
-layout-png: doc/amplifier_layout.png
+layout-png: doc/plots/amplifier_layout.png
 
-doc/amplifier_layout.png: build/layout/amplifier.gds scripts/layout_png.py
+doc/plots/amplifier_layout.png: build/layout/amplifier.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/amplifier.gds $@

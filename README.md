@@ -95,7 +95,7 @@ everything that failed is listed in `signoff/pending`.
 | `make corners` | `signoff run signoff/isslume.toml`: the three corners and the fixed-seed mismatch rows |
 | `make layout` | draws the amplifier core with Magic into build/layout and writes its LEF |
 | `make drc`, `make lvs`, `make pex` | signoff's checks of the drawn amplifier (signoff/amplifier.toml) |
-| `make layout-png` | renders doc/amplifier_layout.png from the GDS with KLayout |
+| `make layout-png` | renders doc/plots/amplifier_layout.png from the GDS with KLayout |
 | `make seq` | the sequencer testbench and the Icarus reset test, on the RTL and the netlist |
 | `make crossings` | each block's shortest bench at the crossings, written to doc/crossings.rst (not in CI) |
 | `make accuracy` | the channel deck's first two windows at reltol 1e-3 and 1e-4 (not in CI) |
