@@ -239,3 +239,48 @@ Values that miss their limit are marked.
 
 The insertion delay comes from the skew bench's separate print at each
 corner, and the offset from eight mismatch samples at typical.
+
+Characteristic curves
+---------------------
+
+The curves are drawn by ``make plots`` from the run folders of the CI run of
+``signoff run signoff/isslume.toml`` (build/signoff/isslume/spec), which it
+lists as it reads them. The gnuplot scripts are kept beside the pictures in
+doc/plots.
+
+.. figure:: plots/fine_skew.png
+
+   Delay from the fall of IN to the release of RST_G against the FINE code,
+   insertion delay included, as the skew bench's post script measures it. Every
+   block is simulated from its schematic, in the skew bench's run folders of
+   the CI run of signoff/isslume.toml.
+
+.. figure:: plots/wake.png
+
+   OUT on the ADC's capacitor after PWRDN is released from a long power-down
+   (wake bench, cold case, COARSE 127), with the held samples marked, and
+   below it each held sample's difference from the last one against the band
+   of 0.1 % of full scale. The amplifier is simulated from its extracted
+   layout and every other block from its schematic, in the wake bench's run
+   folders of the CI run of signoff/isslume.toml.
+
+.. figure:: plots/noise.png
+
+   Read noise at INT at 85 C by phase, and the largest device shares of the
+   amplifier and ADC line, where a device outside a corner's eight largest
+   has no bar. The .noise estimate uses the extracted amplifier and the
+   schematic of every other block, in the noise bench's run folders of the
+   CI run of signoff/isslume.toml.
+
+.. figure:: plots/model.png
+
+   Held output against skew across the laser edge and down the decay, from
+   transistors (solid) and from the real-number model (dashed). The
+   transistor runs use the extracted amplifier and the schematic of every
+   other block, in the model bench's run folders of the CI run of
+   signoff/isslume.toml.
+
+.. figure:: plots/amplifier_layout.png
+
+   The amplifier core as drawn by ``make layout`` (615 um by 293 um),
+   rendered by KLayout with its default layer colours.
