@@ -9,6 +9,62 @@ light is rejected and only the fluorescence decay is collected. An auto-zeroed
 switched-capacitor amplifier with a gain of 2 then drives the integrated
 charge onto the sampling capacitor of the chip's ADC.
 
+Block diagram
+-------------
+
+::
+
+                LASER                      VRST VREF VCM  IREF  PWRDN
+                  ^                           |    |    |     |     |
+    CLK ----> +-----------+  RST   +------------+ +----------------------+
+    RST_N --> | sequencer |------->| delay_line | |         bias         |--> every block
+    PWRDN --> |           |        |  32 taps   | +----------------------+
+    COARSE -> |           |        +------------+
+    FINE ---> |           |  FINE        | 32
+              |           |------->+------------+        +--------------+
+              |           |        |  tap_mux   |------->| reset_driver |
+              |           |  GATE, ISO          +------->|              |
+              |           |-------------------------------+--------------+
+              |           |                                 RST_G | ISO_G
+              |           |  AZ  +-----------+  INT  +-----------v--------+
+              |           |----->| amplifier |<------|     front_end      |<-- PD
+              |           |      |  gain 2   |       | reset, isolate,    |
+              +-----------+      +-----------+       | C_INT 2 pF         |
+               READY, HOLD             |             +--------------------+
+                                       +--> OUT, to the ADC's 1 pF
+
+    VDDD --> supply_switch --> VDDL (sequencer, delay_line, tap_mux), off in power-down
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Block
+     - Contents
+   * - front_end
+     - Reset switch (20 um, four fingers) from PD to VRST, isolate switch
+       (4 um) from PD to INT, 2 pF MIM integration capacitor C_INT, and 20 pF
+       of MIM decoupling on VRST.
+   * - delay_line
+     - 32 current-starved inverter stages on VDDL, one tap each, biased from
+       the bias block.
+   * - tap_mux
+     - Selects the tap of code FINE as the delayed reset.
+   * - reset_driver
+     - Slew-limited drivers of the reset and isolate gates (RST_G, ISO_G),
+       which PWRDN forces high.
+   * - amplifier
+     - Auto-zeroed switched-capacitor amplifier, Cs/Cf of 8 to 4 MIM units
+       around a single-ended folded-cascode OTA. It is the drawn layout core.
+   * - bias
+     - Mirrors from IREF for the OTA and the delay line, with power-down
+       switches and precharge for a fast wake.
+   * - supply_switch
+     - PMOS header (200 um by 0.5 um) from VDDD to the logic rail VDDL, with
+       the timed release of the sequencer's park.
+   * - sequencer
+     - Phase sequencer in standard cells on VDDL, clocked at 500 MHz.
+
 Operation
 ---------
 
@@ -156,6 +212,58 @@ Pins
    * - READY
      - out
      - high once the channel has woken and windows run
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+   * - VDDA and VDDD, both at the same level
+     - 1.08 V
+     - 1.2 V
+     - 1.32 V
+   * - Junction temperature
+     - 0 C
+     - 27 C
+     - 85 C
+   * - VRST, from 10 ohm or less
+     -
+     - 0.3 V
+     -
+   * - VREF, from 200 ohm or less
+     -
+     - 0.3 V
+     -
+   * - VCM, from 200 ohm or less
+     -
+     - 0.6 V
+     -
+   * - IREF, drawn from VDDA
+     -
+     - 10 uA
+     -
+   * - CLK frequency
+     -
+     - 500 MHz
+     -
+   * - Photodiode capacitance, with 200 ohm in series
+     -
+     - 1 pF
+     -
+   * - ADC sampling capacitance on OUT, through a CMOS switch
+     -
+     - 1 pF
+     -
+
+The corners of the characteristics below are typical (tt, 1.2 V, 27 C),
+slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V,
+85 C, best-case passives).
 
 Characteristics
 ---------------
