@@ -449,3 +449,17 @@ reltol 1e-4, but the wake bench's power-down case then lost its operating
 point at slow_cold ("timestep too small") and the channel run at fast_hot went
 past its 6 CPU minutes, so the decks stay at 1e-3 and the difference is
 listed as open.
+
+Held samples read inside the switch's glitch
+--------------------------------------------
+
+Every held figure was read on the ADC's capacitor at the instant HOLD crossed
+half its swing. At that instant the sampling gate is half off, and the
+charge it injects is still arriving. In the wake bench's cold case at
+typical, OUT was 634.9 mV just before the edge, the reading at the crossing
+632.4 mV, and the capacitor held 637.8 mV once the gate was open. Figures
+taken as differences of samples (lifetime, wake, gate edge) were not moved,
+but an absolute held output carried an error that depended on where the
+crossing fell in the glitch. The capacitor is now read 1 ns after the
+crossing, when the gate is open and AZ has not yet moved OUT, which is the
+value that the ADC converts.
