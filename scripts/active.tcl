@@ -1,6 +1,6 @@
 # Active current of the whole macro: the analog blocks and the sequencer's
 # output stages from a transistor run of two whole windows, the sequencer's
-# logic from OpenSTA on its synthesised netlist.
+# logic from OpenSTA on its routed netlist.
 # Run by signoff as a command bench, from the project's root.
 
 set here [file dirname [file normalize [info script]]]
@@ -40,5 +40,5 @@ foreach name {analog_vdda_ua analog_vddd_ua analog_iref_ua} {
     puts [format "%s = %.2f" $name $figure($name)]
 }
 puts [format "sequencer_ua = %.2f" $sequencerUa]
-puts "note: the sequencer's logic is an OpenSTA estimate on the synthesised netlist, without a routed clock tree"
+puts "note: the sequencer's logic is OpenSTA's figure for the routed netlist, with the flow's extracted parasitics and the activity of two windows simulated on that netlist"
 puts [format "idd_ma = %.4f" [expr {($analogUa + $sequencerUa) * 1e-3}]]

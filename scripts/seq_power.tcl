@@ -13,13 +13,15 @@ if {![info exists ::env(PDK_ROOT)]} {
 }
 set liberty [file join $::env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell lib \
     sg13g2_stdcell_typ_1p20V_25C.lib]
-set netlist build/synth/sequencer.v
+set routed build/flow/results/ihp-sg13g2/sequencer/base
+set netlist $routed/6_final.v
+set parasitics $routed/6_final.spef
 set vcd build/seq/seq_power.vcd
 set scope seq_tb/dut
 set supply 1.2
 set period 2.0
 set cycles 1000
-foreach path [list $liberty $netlist $vcd] {
+foreach path [list $liberty $netlist $parasitics $vcd] {
     if {![file exists $path]} {
         fail "missing input $path"
     }
@@ -27,7 +29,9 @@ foreach path [list $liberty $netlist $vcd] {
 
 # recorded interval
 # The bench records from mid-cycle to mid-cycle over two whole windows. The
-# interval must hold no park, wake or reset, so run and READY stay high.
+# interval must hold no park, wake or reset, so PARK_N and READY stay high.
+# READY stands for the internal run, which the routed netlist renames,
+# because run low clears READY at once.
 set channel [open $vcd]
 set scopes {}
 set watched [dict create]
@@ -50,7 +54,7 @@ while {[gets $channel line] >= 0} {
         }
         {^\$scope \S+ (\S+)} {lappend scopes [lindex $match 1]}
         {^\$upscope} {set scopes [lrange $scopes 0 end-1]}
-        {^\$var \S+ 1 (\S+) (run|READY) \$end} {
+        {^\$var \S+ 1 (\S+) (PARK_N|READY) \$end} {
             if {[join $scopes /] eq $scope} {
                 dict set watched [lindex $match 1] [lindex $match 2]
             }
@@ -71,7 +75,7 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 if {[dict size $watched] != 2} {
-    fail "run and READY are not both in scope $scope of $vcd"
+    fail "PARK_N and READY are not both in scope $scope of $vcd"
 }
 regsub -all {\$end|\s} $timescale {} timescale
 if {$timescale ne "1ps"} {
@@ -81,74 +85,49 @@ if {$first eq "" || $last - $first != round($cycles * $period * 1000)} {
     fail "$vcd does not span exactly $cycles cycles"
 }
 
-# design and clock
+# routed design, clock and parasitics
 read_liberty $liberty
 read_verilog $netlist
 link_design sequencer
 create_clock -name clk -period $period [get_ports CLK]
+set_propagated_clock [all_clocks]
+read_spef $parasitics
 
-# wire capacitance
-# The netlist is not placed, so every net, clock nets included, gets the
-# kit's own wire-load model, picked from its area table by the cell area.
-# No clock buffers are added, because the largest clock net has 13 loads
-# and its clock gate drives it alone.
-set area 0.0
-foreach instance [get_cells *] {
-    set area [expr {$area + [get_property [get_property $instance liberty_cell] area]}]
-}
 
-set channel [open $liberty]
-set text [read $channel]
+# Every driver with a load must have its extracted net. The tree builder's
+# dummy loads drive nothing, so they have no net of their own.
+set report build/seq/seq_power_parasitics.txt
+report_parasitic_annotation -report_unannotated > $report
+set channel [open $report]
+set annotation [split [read $channel] \n]
 close $channel
-set model ""
-foreach {- low high name} [regexp -all -inline \
-        {wire_load_from_area\s*\(\s*([0-9.e+]+)\s*,\s*([0-9.e+]+)\s*,\s*"?(\w+)"?\s*\)} $text] {
-    if {$area >= $low && $area < $high} {
-        set model $name
-    }
-}
-if {$model eq ""} {
-    fail "no wire-load model for $area um2 in $liberty"
-}
-if {![regexp "wire_load \\(\"?$model\"?\\) \\{(\[^\}\]*)\\}" $text -> body]} {
-    fail "wire-load model $model is not in $liberty"
-}
-regexp {capacitance\s*:\s*([0-9.e+-]+)} $body -> cap_per_um
-regexp {slope\s*:\s*([0-9.e+-]+)} $body -> slope
-set lengths [regexp -all -inline {fanout_length\s*\(\s*(\d+)\s*,\s*([0-9.e+-]+)\s*\)} $body]
-set points {}
-foreach {- fanout length} $lengths {
-    lappend points $fanout $length
-}
-
-proc wire_length {fanout} {
-    global points slope
-    set previous_fanout 0
-    set previous_length 0.0
-    foreach {point length} $points {
-        if {$fanout <= $point} {
-            return [expr {$previous_length + ($length - $previous_length)
-                          * ($fanout - $previous_fanout) / double($point - $previous_fanout)}]
+set listed 0
+set unannotated {}
+foreach line $annotation {
+    if {[regexp {^Found (\d+) unannotated drivers\.$} $line -> count]} {
+        set listed 1
+    } elseif {[regexp {^Found \d+ partially unannotated drivers\.$} $line]} {
+        set listed 2
+    } elseif {$listed == 1 && [regexp {^\s+(\S+)$} $line -> name]} {
+        set pin [get_pins -quiet $name]
+        if {$pin eq "" || [get_nets -quiet -of_objects $pin] ni {"" NULL}} {
+            lappend unannotated $name
         }
-        set previous_fanout $point
-        set previous_length $length
     }
-    return [expr {$previous_length + $slope * ($fanout - $previous_fanout)}]
+}
+if {$listed != 2} {
+    fail "unreadable parasitic annotation report $report"
+}
+if {[llength $unannotated] > 0} {
+    fail "[llength $unannotated] loaded drivers have no parasitics in $parasitics: [join $unannotated]"
+}
+if {![regexp -line {^Found 0 partially unannotated drivers\.$} [join $annotation \n]]} {
+    fail "partly extracted nets in $parasitics, see $report"
 }
 
-set_wire_load_mode top
-set_wire_load_model -name $model
-puts [format "note: wire capacitance from the kit's wire-load model %s (%.0f um2 of cells, %.2f fF/um)" \
-    $model $area [expr {$cap_per_um * 1000}]]
-foreach net {CLK clk_sync clk_run clk_edges clk_slow clk_upper clk_load clk_target} {
-    set found [get_nets -quiet $net]
-    if {$found eq ""} {
-        fail "clock net $net is not in $netlist"
-    }
-    set loads [llength [get_pins -of_objects $found -filter "direction==input"]]
-    puts [format "note: clock net %s has %d loads and an estimated %.1f fF of wire" \
-        $net $loads [expr {[wire_length $loads] * $cap_per_um * 1000}]]
-}
+set clock_buffers [get_cells -quiet clkbuf_*]
+puts [format "note: routed netlist of %d cells, %d of them clock tree buffers, with the flow's extracted parasitics" \
+    [llength [get_cells *]] [llength $clock_buffers]]
 
 # activity
 read_vcd -scope $scope $vcd
