@@ -35,6 +35,8 @@ export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
 # fill cells only, because decap cells break rule M1.b
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
+# Area mapping, because most paths have four periods and the smaller
+# netlist leaves room for the hold buffers on COARSE and FINE_IN.
 export ABC_AREA = 1
 
 export OR_SEED = 7
