@@ -463,3 +463,36 @@ but an absolute held output carried an error that depended on where the
 crossing fell in the glitch. The capacitor is now read 1 ns after the
 crossing, when the gate is open and AZ has not yet moved OUT, which is the
 value that the ADC converts.
+
+Sequencer flow: prescaled paths timed as one cycle
+--------------------------------------------------
+
+The first routed sequencer missed setup by 1.6 ns at the enable of the
+target register's clock gate. Paths among the registers and clock gates
+under the prescaled clock were timed as single 2 ns cycles, although they
+see one edge in four cycles. They now carry a multicycle of 4 for setup and
+3 for hold. The path from the window-load registers (COARSE and READY) into
+the output registers missed setup by 0.67 ns at the slow corner for the same
+reason and got the same multicycle, because those registers change only at
+window cycle 0 and no output edge depends on them in the following ten
+cycles. That argument is written beside the constraint and is not checked
+by a timing simulation.
+
+Sequencer flow: placement and inputs
+------------------------------------
+
+Detailed placement failed at the clock-tree stage: the speed-oriented
+mapping gave 6,500 um2 of cells in a 9,400 um2 core before the hold buffers
+were added. The flow now maps for area (ABC_AREA). Inputs with a 1 ns
+budget into registers whose clock arrives 1.1 to 1.3 ns late at the slow
+corner needed three delay cells each for hold and then missed setup by
+23 ps, so COARSE and FINE_IN now have a 0.5 ns budget.
+
+Sequencer flow: clock tree power
+--------------------------------
+
+The stock clock tree put 28 sg13g2_buf_4 on the nine gated clock nets, and
+the routed sequencer drew 547 uA, which would have put the macro at about
+0.81 mA against 0.7. Only clk_load (13 sinks, over the Liberty fanout limit
+of 8) now gets a tree. Every other clock net has eight sinks or fewer and is
+driven by its clock gate alone. The routed sequencer draws 220.1 uA.
