@@ -1,0 +1,49 @@
+namespace eval modelcase {}
+
+# Held output of the edge run for a one-pole reset switch: the laser's linear
+# fall of width EDGE centred on zero, the release GATE_OPEN after each skew,
+# CHARGE_GAIN volts per coulomb over DARK.
+proc modelcase::edge_points {tau gateOpen chargeGain dark skews {current 1e-3} {edge 100e-12}} {
+    set x [expr {$edge / (2 * $tau)}]
+    set points {}
+    foreach skew $skews {
+        set release [expr {$skew - $gateOpen}]
+        set charge [expr {$current * $tau * sinh($x) / $x * exp(-($release) / $tau)}]
+        lappend points [list $skew [expr {$dark + $chargeGain * $charge}]]
+    }
+    return $points
+}
+
+# A skew sweep on a monoexponential decay over a dark level.
+proc modelcase::decay {tau amplitude dark skews} {
+    return [lmap skew $skews {expr {$dark + $amplitude * exp(-$skew / $tau)}}]
+}
+
+# A timing record: IN, RST_G, the laser drive and 32 taps, each one falling
+# ramp of 40 ps, the taps STEP apart, VDDL steady at VDDD.
+proc modelcase::timing_columns {event input insertion step laserDrive vddd {order {}}} {
+    set names {time v(in) v(rst_g) v(laser_drive) v(vddl)}
+    for {set tap 0} {$tap < 32} {incr tap} {
+        lappend names v(tap$tap)
+    }
+    set times {}
+    for {set i 0} {$i <= 1400} {incr i} {
+        lappend times [expr {$i * 10e-12}]
+    }
+    set ramp {{edgeTime top time} {
+        expr {$time < $edgeTime ? $top : ($time > $edgeTime + 40e-12 ? 0.0 : $top * (1 - ($time - $edgeTime) / 40e-12))}
+    }}
+    set columns [list $times]
+    foreach {edgeTime top} [list [expr {$event + $input - 20e-12}] $vddd \
+            [expr {$event + $input + $insertion - 20e-12}] $vddd \
+            [expr {$event + $laserDrive - 20e-12}] 1.0] {
+        lappend columns [lmap time $times {apply $ramp $edgeTime $top $time}]
+    }
+    lappend columns [lmap time $times {expr {$vddd}}]
+    for {set tap 0} {$tap < 32} {incr tap} {
+        set position [expr {$order eq {} ? $tap : [lindex $order $tap]}]
+        set edgeTime [expr {$event + $input + 0.15e-9 + $position * $step - 20e-12}]
+        lappend columns [lmap time $times {apply $ramp $edgeTime $vddd $time}]
+    }
+    return [list $names $columns]
+}

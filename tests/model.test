@@ -1,0 +1,133 @@
+package require tcltest
+namespace import -force ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set scripts [file join $here .. scripts]
+foreach library {rawfile measure held model_lib} {
+    source [file join $scripts $library.tcl]
+}
+source [file join $here cases rawwriter.tcl]
+source [file join $here cases model_cases.tcl]
+set scratch [makeDirectory model_scratch]
+
+set skews {}
+for {set i 0} {$i < 10} {incr i} { lappend skews [expr {150e-12 + $i * 100e-12}] }
+
+# lifetime fit
+
+test lifetime-15ns {a 15 ns decay over a dark level comes back within 0.5 %} -body {
+    set sweep {}
+    for {set i 0} {$i < 12} {incr i} { lappend sweep [expr {$i * 4e-9}] }
+    set values [modelcase::decay 15e-9 0.25 0.3012 $sweep]
+    set tau [model::lifetime $sweep $values 0.3012 0 1e-4]
+    expr {abs($tau - 15e-9) < 0.075e-9}
+} -result 1
+
+test lifetime-factor-two {a 30 ns decay is not read as 15 ns} -body {
+    set sweep {}
+    for {set i 0} {$i < 12} {incr i} { lappend sweep [expr {$i * 4e-9}] }
+    set values [modelcase::decay 30e-9 0.25 0.3012 $sweep]
+    set tau [model::lifetime $sweep $values 0.3012 0 1e-4]
+    expr {abs($tau - 30e-9) < 0.15e-9}
+} -result 1
+
+test lifetime-dark-matters {leaving the dark level in bends the fit away from 15 ns} -body {
+    set sweep {}
+    for {set i 0} {$i < 12} {incr i} { lappend sweep [expr {$i * 4e-9}] }
+    set values [modelcase::decay 15e-9 0.25 0.3012 $sweep]
+    set tau [model::lifetime $sweep $values 0 0 1e-4]
+    expr {$tau > 20e-9}
+} -result 1
+
+test lifetime-rising {a rising sweep is refused} -body {
+    model::lifetime {0 4e-9 8e-9 12e-9} {0.31 0.32 0.33 0.34} 0.3 0 1e-4
+} -returnCodes error -match glob -result {*does not decay*}
+
+test lifetime-garbled {a value that is not a number fails} -body {
+    model::lifetime {0 4e-9 8e-9} {0.5 volts 0.35} 0.3 0 1e-4
+} -returnCodes error -match glob -result {*not a point*}
+
+test lifetime-missing {too few points above the floor fail} -body {
+    model::lifetime {0 4e-9 8e-9 12e-9} {0.5 0.3 0.3 0.3} 0.3 0 1e-4
+} -returnCodes error -match glob -result {*only 1 points*}
+
+# edge fit
+
+test edge-fit {a 260 ps pole opened 80 ps after RST_G comes back} -body {
+    set points [modelcase::edge_points 260e-12 80e-12 1.69e11 0.2998 $skews]
+    lassign [model::edge_fit $points 0.2998 1.69e11] tau open
+    expr {abs($tau - 260e-12) < 1e-12 && abs($open - 80e-12) < 1e-12}
+} -result 1
+
+test edge-fit-factor-two {a 520 ps pole is not read as 260 ps} -body {
+    set points [modelcase::edge_points 520e-12 80e-12 1.69e11 0.2998 $skews]
+    lassign [model::edge_fit $points 0.2998 1.69e11] tau open
+    expr {abs($tau - 520e-12) < 2e-12 && abs($open - 80e-12) < 2e-12}
+} -result 1
+
+test edge-fit-sign {an early opening comes back with its sign} -body {
+    set points [modelcase::edge_points 260e-12 -60e-12 1.69e11 0.2998 $skews]
+    lassign [model::edge_fit $points 0.2998 1.69e11] tau open
+    expr {abs($open + 60e-12) < 1e-12}
+} -result 1
+
+test edge-fit-too-few {fewer than four points after the edge fail} -body {
+    set points [modelcase::edge_points 260e-12 80e-12 1.69e11 0.2998 {-3e-10 -2e-10 150e-12 250e-12}]
+    model::edge_fit $points 0.2998 1.69e11
+} -returnCodes error -match glob -result {*needs 4 or more*}
+
+# agreement
+
+test agreement-ab {the larger difference is the worst, in % of 400 mV} -body {
+    format %.4f [model::agreement {0.500 0.400} {0.504 0.401}]
+} -result 1.0000
+
+test agreement-ba {the same with the larger difference second} -body {
+    format %.4f [model::agreement {0.400 0.500} {0.401 0.504}]
+} -result 1.0000
+
+test agreement-sign {a model below the transistors counts the same} -body {
+    format %.4f [model::agreement {0.496 0.400} {0.500 0.400}]
+} -result 1.0000
+
+test agreement-length {series of unequal length fail} -body {
+    model::agreement {0.5 0.4} {0.5}
+} -returnCodes error -match glob -result {*2 model samples against 1*}
+
+test agreement-garbled {a value that is not a number fails} -body {
+    model::agreement {0.5 nan?} {0.5 0.4}
+} -returnCodes error -match glob -result {*not a number*}
+
+# timing record
+
+test timing-known {delays, taps and LASER pin path come back from a known record} -body {
+    lassign [modelcase::timing_columns 5e-9 90e-12 0.8e-9 86e-12 1.2e-9 1.2] names columns
+    set path [file join $scratch timing.raw]
+    rawwriter::write $path $names $columns
+    set timing [model::timing [rawfile::read $path] 5e-9 1.2]
+    expr {abs([dict get $timing seq_output] - 90e-12) < 1e-12
+        && abs([dict get $timing insertion] - 0.8e-9) < 1e-12
+        && abs([lindex [dict get $timing fine] 31] - 31 * 86e-12) < 1e-12
+        && abs([dict get $timing laser_pin] - 150e-12) < 1e-12}
+} -result 1
+
+test timing-out-of-order {taps that switch out of order fail} -body {
+    set order {}
+    for {set tap 0} {$tap < 32} {incr tap} { lappend order $tap }
+    set order [lreplace $order 4 5 5 4]
+    lassign [modelcase::timing_columns 5e-9 90e-12 0.8e-9 86e-12 1.2e-9 1.2 $order] names columns
+    set path [file join $scratch timing_order.raw]
+    rawwriter::write $path $names $columns
+    model::timing [rawfile::read $path] 5e-9 1.2
+} -returnCodes error -match glob -result {*not switch in order*}
+
+test timing-garbled {a garbled record fails} -body {
+    source [file join $::here cases garbled.tcl]
+    set path [file join $scratch timing_garbled.raw]
+    set channel [open $path wb]
+    puts -nonewline $channel $case(garbled_text)
+    close $channel
+    model::timing [rawfile::read $path] 5e-9 1.2
+} -returnCodes error -match glob -result {*non-numeric*}
+
+removeDirectory model_scratch
