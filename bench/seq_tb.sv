@@ -18,6 +18,20 @@ module seq_tb;
 
     always #1 clk = ~clk;
 
+    // channel model and light
+    logic laser_on = 1'b0;
+    logic fluor_on = 1'b0;
+    real photocurrent, int_node, out, held;
+
+    isslume_light light (
+        .LASER(laser), .laser_on(laser_on), .fluor_on(fluor_on), .photocurrent(photocurrent)
+    );
+
+    isslume_model channel (
+        .PWRDN(pwrdn), .LASER(laser), .RST(rst), .AZ(az), .GATE(gate), .ISO(iso), .HOLD(hold),
+        .FINE(fine), .photocurrent(photocurrent), .int_node(int_node), .out(out), .held(held)
+    );
+
     // reference model
     // Count 0 is the second clock edge after release, once both synchroniser
     // flip-flops have taken it. Window cycle 0 is count 400.
@@ -26,6 +40,8 @@ module seq_tb;
     int window_cycle;
     int window_coarse = 0;
     int window_fine = 0;
+    bit window_lit = 0;
+    int windows = 0;
     int failures = 0;
     int printed = 0;
     int gated_edges = 0;
@@ -46,11 +62,22 @@ module seq_tb;
             if (window_cycle == 0) begin
                 window_coarse = coarse_in;
                 window_fine = fine_in;
-                $display("window at %.1f ns: COARSE %0d, FINE %0d", $realtime, window_coarse,
-                         window_fine);
+                window_lit = laser_on;
+                windows++;
+                $display("window at %.1f ns: COARSE %0d, FINE %0d, light %0d", $realtime,
+                         window_coarse, window_fine, window_lit);
             end
         end
     end
+
+    // light pattern
+    // Every third window is dark. The light changes at cycle 495, after the
+    // last HOLD fall and before the next laser pulse.
+    always @(negedge clk)
+        if (!parked && count >= 400 && window_cycle == 495) begin
+            laser_on = (windows + 1) % 3 != 0;
+            fluor_on = laser_on;
+        end
 
     function automatic logic [5:0] expected_phases(input int k, input int c);
         int n;
@@ -108,6 +135,76 @@ module seq_tb;
             if (want[i] != previous_want[i]) checked_edges++;
         previous_want = want;
     end
+
+    // held samples
+    // Dark samples must agree within 0.1 % of the 400 mV full scale at OUT.
+    // A lit sample, less the dark level and scaled by exp(skew / lifetime),
+    // must match the first lit one within 0.5 %, because only the programmed
+    // skew (2 ns a COARSE step and the fine delay of the loaded code) moves
+    // it. Lit windows with COARSE under 6 (laser edge still in the gate) or
+    // over 30 (under 3 % of the signal left) are counted, not compared.
+    localparam real FULL_SCALE = 0.4;
+    localparam real LIFETIME = 15e-9;
+    real dark_level;
+    real lit_reference;
+    bit have_dark = 0;
+    bit have_lit = 0;
+    int dark_samples = 0;
+    int lit_samples = 0;
+    int compared_lit = 0;
+    int parked_samples = 0;
+
+    always @(channel.samples) begin
+        real skew, scaled;
+        if (parked) begin
+            // a park in HOLD's high phase ends it, and the ADC takes that sample
+            parked_samples++;
+        end else if (count < 400) begin
+            failures++;
+            $display("mismatch at %.1f ns: a sample in the wake count", $realtime);
+        end else if (!window_lit) begin
+            dark_samples++;
+            if (!have_dark) begin
+                dark_level = held;
+                have_dark = 1;
+            end else if (held - dark_level > 0.001 * FULL_SCALE
+                         || dark_level - held > 0.001 * FULL_SCALE)
+                held_mismatch("dark", dark_level, held);
+        end else begin
+            lit_samples++;
+            if (window_coarse >= 6 && window_coarse <= 30 && have_dark) begin
+                skew = 2e-9 * window_coarse + channel.fine_delay[window_fine];
+                scaled = (held - dark_level) * $exp(skew / LIFETIME);
+                compared_lit++;
+                if (!have_lit) begin
+                    lit_reference = scaled;
+                    have_lit = 1;
+                    if (held - dark_level < 0.01 * FULL_SCALE)
+                        held_mismatch("lit, at least 1 % FS over dark", dark_level, held);
+                end else if (scaled / lit_reference > 1.005 || scaled / lit_reference < 0.995)
+                    held_mismatch("lit, scaled to skew 0", lit_reference, scaled);
+            end
+        end
+    end
+
+    task automatic held_mismatch(input string kind, input real expected, input real got);
+        failures++;
+        if (printed < 40) begin
+            $display("mismatch at %.1f ns, COARSE %0d, FINE %0d: %s sample expected %.5f V, got %.5f V",
+                     $realtime, window_coarse, window_fine, kind, expected, got);
+            printed++;
+        end
+    endtask
+
+    // powered-down model
+    always @(negedge clk)
+        if (pwrdn && (out > 0.01 || out < -0.01)) begin
+            failures++;
+            if (printed < 40) begin
+                $display("mismatch at %.1f ns: OUT at %.3f V in power-down", $realtime, out);
+                printed++;
+            end
+        end
 
     // clock gating
     // The gated clocks must stay still once power-down has passed the synchroniser.
@@ -197,8 +294,8 @@ module seq_tb;
         to_window_cycle(499);
         cycles(501);
 
-        // power-down in mid-window, taken between clock edges
-        to_window_cycle(260);
+        // power-down in mid-integration, taken between clock edges
+        to_window_cycle(200);
         #0.7;
         pwrdn = 1'b1;
         cycles(4);
@@ -208,7 +305,7 @@ module seq_tb;
         if (gated_edges != 0) mismatch("gated clock edges in power-down", 0, gated_edges);
 
         // wake after PWRDN
-        coarse_in = 7'd127;
+        coarse_in = 7'd20;
         fine_in = 5'd22;
         release_park(0);
         to_window_cycle(499);
@@ -238,6 +335,12 @@ module seq_tb;
         cycles(501);
 
         $display("checked %0d cycles and %0d edges", checked_cycles, checked_edges);
+        $display("held samples: %0d dark, %0d lit (%0d compared), %0d at a park", dark_samples,
+                 lit_samples, compared_lit, parked_samples);
+        if (dark_samples < 5 || compared_lit < 5) begin
+            failures++;
+            $display("too few held samples were compared");
+        end
         $display("failures = %0d", failures);
         $finish;
     end

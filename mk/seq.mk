@@ -58,8 +58,8 @@ define routed_image
 	@mkdir -p $(1)/sim
 	echo 'set benchName seq_routed; source scripts/seq_common.tcl; puts [functional_cells $(1)/sim]' \
 		| $(TCLSH) > $(1)/sim/cells.txt
-	$(IVERILOG) -g2012 -o $(1)/sim/seq_tb.vvp $(1)/$(FLOW_RESULTS)/6_final.v $$(cat $(1)/sim/cells.txt) \
-		bench/seq_tb.sv
+	$(IVERILOG) -g2012 -s seq_tb -o $(1)/sim/seq_tb.vvp $(1)/$(FLOW_RESULTS)/6_final.v \
+		$$(cat $(1)/sim/cells.txt) model/isslume.sv bench/seq_tb.sv
 endef
 
 # benches on the RTL, the netlist and the routed netlist, then the flow
@@ -98,7 +98,8 @@ seq-power: build/seq/seq_power.vcd build/flow/$(FLOW_RESULTS)/6_final.v build/fl
 		|| { cat build/seq/seq_power.log; exit 1; }
 	@grep -E '^(note|seq_)' build/seq/seq_power.log
 
-build/seq/seq_power.vcd: build/flow/$(FLOW_RESULTS)/6_final.v bench/seq_tb.sv scripts/seq_common.tcl
+build/seq/seq_power.vcd: build/flow/$(FLOW_RESULTS)/6_final.v bench/seq_tb.sv model/isslume.sv \
+		scripts/seq_common.tcl
 	@mkdir -p $(@D)
 	$(call routed_image,build/flow)
 	$(VVP) -n build/flow/sim/seq_tb.vvp +vcd=$(abspath $@) > build/seq/seq_power_bench.log 2>&1 \

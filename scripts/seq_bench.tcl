@@ -25,7 +25,7 @@ for {set i 0} {$i < [llength $argv]} {incr i} {
     }
 }
 
-set count [run_testbench bench/seq_tb.sv failures $netlist $plusargs]
+set count [run_testbench bench/seq_tb.sv failures $netlist $plusargs [list model/isslume.sv]]
 if {$strict && $count != 0} {
     exit 1
 }

@@ -49,10 +49,11 @@ proc functional_cells {folder} {
     return [list [file join $models sg13g2_udp.v] $cells]
 }
 
-# Compiles TESTBENCH with the RTL, or with the synthesised netlist and the
-# kit's cells, runs it, and prints its count line under the figure's name:
-# FIGURE on the RTL, netlist_FIGURE on the netlist. Returns the count.
-proc run_testbench {testbench figure netlist plusargs} {
+# Compiles TESTBENCH and the MODELS files with the RTL, or with the
+# synthesised netlist and the kit's cells, runs it, and prints its count line
+# under the figure's name: FIGURE on the RTL, netlist_FIGURE on the netlist.
+# Returns the count.
+proc run_testbench {testbench figure netlist plusargs {models {}}} {
     foreach tool {iverilog vvp} {
         if {[auto_execok $tool] eq ""} {
             fail "$tool is not on PATH"
@@ -75,6 +76,7 @@ proc run_testbench {testbench figure netlist plusargs} {
         set image $out/$stem.vvp
         set sources [list rtl/sequencer.sv]
     }
+    lappend sources {*}$models
     foreach path [concat $sources [list $testbench]] {
         if {![file exists $path]} {
             fail "missing $path"
@@ -83,7 +85,7 @@ proc run_testbench {testbench figure netlist plusargs} {
 
     # compile and run
     file delete $image
-    run iverilog -g2012 -o $image {*}$sources $testbench
+    run iverilog -g2012 -s $stem -o $image {*}$sources $testbench
     set output [run vvp -n $image {*}$plusargs]
 
     set count ""
