@@ -81,22 +81,27 @@ tree. The crossings are in doc/crossings.rst.
 The project needs the tools of an IHP SG13G2 analog flow on the PATH: ngspice
 with its XSPICE code models (d_cosim), Verilator (the whole-channel decks load
 a Verilator build of the sequencer through ngspice's vlnggen), Icarus Verilog
-for the logic testbenches, xschem, Magic, Netgen, KLayout with its Python
-module (`PYTHON_EXE`), Yosys, OpenSTA (`sta`), a C++ compiler, Tcl 8.6 with
+for the logic testbenches and the model, xschem, Magic, Netgen, KLayout with
+its Python module (`PYTHON_EXE`), Yosys, OpenSTA (`sta`), OpenROAD with the
+stock OpenROAD flow scripts (`FLOW_HOME`), a C++ compiler, Tcl 8.6 with
 tcllib, and `signoff`, the sign-off command that judges every figure against
-the specification's limits. The kit is found through `PDK_ROOT`. Only a run
+the specification's limits. `make plots` also needs gnuplot (Debian's
+gnuplot-nox). The kit is found through `PDK_ROOT`. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
 | Command | What it runs |
 |---|---|
-| `make typ SKEW=12` | the whole channel at typical, prints the held output |
+| `make typ SKEW=12` | the whole channel at typical, prints the held output (about 5 CPU minutes) |
 | `make check` | the test command: builds everything, runs the Tcl tests and `signoff run` on every configuration in signoff/ |
 | `make corners` | `signoff run signoff/isslume.toml`: the three corners and the fixed-seed mismatch rows |
 | `make layout` | draws the amplifier core with Magic into build/layout and writes its LEF |
 | `make drc`, `make lvs`, `make pex` | signoff's checks of the drawn amplifier (signoff/amplifier.toml) |
 | `make layout-png` | renders doc/plots/amplifier_layout.png from the GDS with KLayout |
-| `make seq` | the sequencer testbench and the Icarus reset test, on the RTL and the netlist |
+| `make seq` | the self-checking sequencer testbench around the channel model and the Icarus reset test on the RTL and the synthesised netlist, then the OpenROAD flow and the testbench on the routed netlist |
+| `make model` | the model bench at the three corners: block runs, the model and the transistors over one skew sweep, and their agreement |
+| `make lifetime` | the long lifetime run on the model, written to doc/lifetime.rst (not in CI) |
+| `make plots` | the datasheet's curves in doc/plots from the run folders of the last `signoff run` (gnuplot and KLayout, not in CI) |
 | `make crossings` | each block's shortest bench at the crossings, written to doc/crossings.rst (not in CI) |
 | `make accuracy` | the channel deck's first two windows at reltol 1e-3 and 1e-4 (not in CI) |
 
@@ -117,9 +122,12 @@ signoff/amplifier.toml, and prints the open items.
 | amplifier layout and LEF | build/layout | layout/amplifier.tcl in Magic, `make layout` |
 | extracted amplifier | build/signoff | signoff, from the layout |
 | sequencer RTL | rtl/ | written by hand |
-| sequencer netlist | build/synth | Yosys on the kit's standard cells |
+| sequencer netlist | build/synth | Yosys on the kit's standard cells, for the transistor benches |
+| routed sequencer | build/flow | the kit's stock OpenROAD flow, flow/ |
+| real-number model | model/isslume.sv | written by hand, parameters from the model bench's block runs |
 | datasheet | doc/datasheet.rst | written by hand, figures from the runs it names |
-| real-number model | not built yet | |
+| datasheet curves | doc/plots | `make plots`, gnuplot scripts beside the pictures |
+| lifetime table | doc/lifetime.rst | `make lifetime` |
 
 ## CI time
 
@@ -153,6 +161,8 @@ minute. The benches `typ`, `seq_cosim` and `accuracy` are not run by
 | design/ | xschem leaf cells and symbols, and the SPICE top level `isslume.spice` |
 | layout/ | the Magic Tcl script that draws the amplifier core, and the KLayout step that adds the resistor's EXTBlock layer |
 | rtl/ | the sequencer and its d_cosim wrapper |
+| model/ | the real-number SystemVerilog model of the channel and its sweep testbench |
+| flow/ | the OpenROAD flow's configuration and constraints for the sequencer |
 | bench/ | ngspice decks, the sequencer include and the logic testbenches |
 | scripts/ | Tcl measurement, netlist, synthesis and power scripts |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
