@@ -496,3 +496,29 @@ the routed sequencer drew 547 uA, which would have put the macro at about
 0.81 mA against 0.7. Only clk_load (13 sinks, over the Liberty fanout limit
 of 8) now gets a tree. Every other clock net has eight sinks or fewer and is
 driven by its clock gate alone. The routed sequencer draws 220.1 uA.
+
+Model parameters read into the wrong variables
+----------------------------------------------
+
+The first model read its parameter file through a ``case`` statement on a
+string. Icarus 13 compares strings of unequal length wrongly there (its
+runtime reports a width mismatch) and took the wrong branch, so every
+parameter landed in another variable and the first model bench printed an
+error of 18 % of full scale. The parameters are now matched by an if-else
+chain with ``==``.
+
+Model: charge sharing skipped at release
+----------------------------------------
+
+The model shared PD's charge with INT on the falling edge of a continuously
+assigned reset signal, which fired before the isolate signal had been
+updated in the same time step, so the sharing never happened. The sharing
+now follows the delayed reset itself and tests ISO and GATE directly.
+
+Model gain run: isolate switch parked in the light
+--------------------------------------------------
+
+In the model bench's gain block run, the isolate switch's start-up park
+lasted until 5 ns and joined INT to PD while the laser was on. INT was left
+28 mV low, which showed as a false offset of -7.4 mV. The park now ends at
+0.5 ns, before the light.
