@@ -31,6 +31,7 @@ module isslume_model (
     // reset switch and timing
     real tau_edge = 253e-12;
     real gate_open = 87.4e-12;
+    real steady_lead = 117e-12;
     real seq_output = 93.4e-12;
     real insertion = 808e-12;
     real fine_delay [0:31];
@@ -40,6 +41,11 @@ module isslume_model (
     real gain_error = 0.010383;
     real offset = -1.067e-3;
     real tau_settle = 6.428e-9;
+
+    // ADC pedestal against OUT, a quadratic about 0.5 V
+    real pedestal = 2.18e-3;
+    real pedestal_slope = 4.99e-3;
+    real pedestal_curve = 6.24e-3;
 
     // read noise at INT, off by default
     real noise = 0.0;
@@ -73,6 +79,10 @@ module isslume_model (
         else if (name == "c_adc") c_adc = value;
         else if (name == "tau_edge") tau_edge = value;
         else if (name == "gate_open") gate_open = value;
+        else if (name == "steady_lead") steady_lead = value;
+        else if (name == "pedestal") pedestal = value;
+        else if (name == "pedestal_slope") pedestal_slope = value;
+        else if (name == "pedestal_curve") pedestal_curve = value;
         else if (name == "seq_output") seq_output = value;
         else if (name == "insertion") insertion = value;
         else if (name == "ratio") ratio = value;
@@ -115,8 +125,8 @@ module isslume_model (
             $fclose(file);
         end
         names = '{"vrst", "vref", "vcm", "c_pd", "c_int", "c_out", "c_adc", "tau_edge",
-                  "gate_open", "seq_output", "insertion", "ratio", "gain_error", "offset", "tau_settle",
-                  "noise"};
+                  "gate_open", "steady_lead", "seq_output", "insertion", "ratio", "gain_error",
+                  "offset", "tau_settle", "pedestal", "pedestal_slope", "pedestal_curve", "noise"};
         foreach (names[index])
             if ($value$plusargs({names[index], "=%f"}, value))
                 set_parameter(names[index], value);
@@ -204,8 +214,13 @@ module isslume_model (
     always #1 advance();
 
     // release: PD's charge shares with INT's
+    // A current that still flows while the switch opens leaves more charge
+    // than the one-pole switch gives, steady_lead times the current, as the
+    // edge run measures with the laser on through the release.
     always @(negedge rst_delayed) begin
         advance();
+        if (!PWRDN)
+            v_pd = v_pd - photocurrent * steady_lead / c_pd;
         if (!PWRDN && (ISO || GATE)) begin
             v_int = (c_pd * v_pd + c_int * v_int) / (c_pd + c_int);
             v_pd = v_int;
@@ -236,10 +251,14 @@ module isslume_model (
             out = (c_out * out + c_adc * held) / (c_out + c_adc);
     end
 
+    function automatic real adc_pedestal(input real level);
+        return pedestal + pedestal_slope * (level - 0.5) + pedestal_curve * (level - 0.5) ** 2;
+    endfunction
+
     always @(negedge HOLD) begin
         advance();
         if (!PWRDN) begin
-            held = out;
+            held = out + adc_pedestal(out);
             if (noise > 0.0)
                 held = held + gain() * noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
             samples = samples + 1;

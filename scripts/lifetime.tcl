@@ -212,10 +212,11 @@ if {[catch {
     set noiseDeck [spicedeck::compose "isslume read noise per sample at INT, an estimate from .noise in each phase" \
         [spicedeck::body bench/noise.sp]]
 
-    puts "lifetime: block runs of the release path, gain and edge, and the noise deck"
+    puts "lifetime: block runs of the release path, gain, edge and ADC, and the noise deck"
     spicedeck::run_all [list model_timing [dict get $decks model_timing] \
         model_gain [dict get $decks model_gain]]
     set logs [spicedeck::run_all [list model_edge [dict get $decks model_edge] noise $noiseDeck]]
+    spicedeck::run model_adc [dict get $decks model_adc]
     set parameters [model_run::parameters $folder]
     dict set parameters noise [noise_sigma [dict get $logs noise]]
 

@@ -14,8 +14,9 @@ proc fail {message} {
 }
 
 # sweep: release lead over the light's fall near the edge, then coarse steps
+# down the decay, the longest last since the run stops at its hold
 set edgeTargets {-0.2e-9 0.3e-9}
-set coarseSteps {3 9 17}
+set coarseSteps {3 17}
 set firstWindow 0.8232e-6
 set windowLength 1e-6
 set clockPeriod 2e-9
@@ -71,8 +72,8 @@ if {[catch {
     puts "model: whole channel over [llength $points] windows ($points) beside the edge block run"
     set logs [spicedeck::run_all [list model_channel [transistor_deck $points] \
         model_edge [dict get $decks model_edge]]]
-    puts "model: block run of the gain"
-    spicedeck::run model_gain [dict get $decks model_gain]
+    puts "model: block runs of the gain and the ADC's pedestal"
+    spicedeck::run_all [list model_gain [dict get $decks model_gain] model_adc [dict get $decks model_adc]]
 
     set parameters [model_run::parameters $folder]
     set channel [open [file join $folder model.params] w]

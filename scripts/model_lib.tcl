@@ -64,14 +64,15 @@ proc model::timing {raw event vddd} {
 }
 
 # Dark offset, charge gain and settling from the gain run: a dark window and a
-# window with CHARGE, each held at HOLD's fall, INT read at AZ's fall and at
-# the hold instant. Returns offset (dark held less VREF), c_total (charge over
-# INT's fall), gain (held change over INT's fall) and tau_settle (OUT's
-# recovery from the ADC's charge after HOLD rises).
+# window with CHARGE, OUT read on the ADC's capacitor just before each fall of
+# HOLD (the ADC's own pedestal is a parameter of its own), INT read at AZ's
+# fall and at the hold instant. Returns offset (dark level less VREF), c_total
+# (charge over INT's fall), gain (level change over INT's fall) and
+# tau_settle (OUT's recovery from the ADC's charge after HOLD rises).
 proc model::gain {raw charge vref vddd} {
     set half [expr {$vddd / 2}]
     set times [rawfile::vector $raw time]
-    set samples [held::samples $raw v(seq_hold) v(adc) $half]
+    set samples [levels_before $raw v(seq_hold) v(adc) $half]
     if {[llength $samples] != 2} {
         error "model: the gain run holds [llength $samples] samples, expected 2"
     }
@@ -96,6 +97,83 @@ proc model::gain {raw charge vref vddd} {
         c_total [expr {$charge / ($litFall - $darkFall)}] \
         gain [expr {($lit - $dark) / ($litFall - $darkFall)}] \
         tau_settle $settle]
+}
+
+# The level that the ADC's capacitor tracks at each fall of HOLD, read LEAD
+# before the crossing, while the switch is still fully on: a list of
+# {crossing volts}.
+proc model::levels_before {raw hold node level {lead 0.5e-9}} {
+    set times [rawfile::vector $raw time]
+    set values [rawfile::vector $raw $node]
+    set result {}
+    foreach instant [measure::crossings $times [rawfile::vector $raw $hold] $level fall] {
+        lappend result [list $instant [measure::at $times $values [expr {$instant - $lead}]]]
+    }
+    return $result
+}
+
+# The ADC's pedestal, its sample less the level it tracked, against that
+# level: a least-squares quadratic about CENTER. LEVELS and SAMPLES are equal
+# lists of volts. Returns {pedestal slope curve}.
+proc model::pedestal_fit {levels samples {center 0.5}} {
+    if {[llength $levels] < 4 || [llength $levels] != [llength $samples]} {
+        error "model: [llength $levels] ADC levels against [llength $samples] samples, needs 4 or more of each"
+    }
+    set sums [lrepeat 5 0.0]
+    set moments [lrepeat 3 0.0]
+    foreach level $levels sample $samples {
+        if {![string is double -strict $level] || ![string is double -strict $sample]} {
+            error "model: ADC point '$level $sample' is not a number"
+        }
+        set x [expr {$level - $center}]
+        set y [expr {$sample - $level}]
+        for {set power 0} {$power < 5} {incr power} {
+            lset sums $power [expr {[lindex $sums $power] + $x ** $power}]
+        }
+        for {set power 0} {$power < 3} {incr power} {
+            lset moments $power [expr {[lindex $moments $power] + $y * $x ** $power}]
+        }
+    }
+    set matrix {}
+    for {set row 0} {$row < 3} {incr row} {
+        lappend matrix [lrange $sums $row [expr {$row + 2}]]
+    }
+    return [solve3 $matrix $moments]
+}
+
+# Cramer's rule for three unknowns.
+proc model::solve3 {matrix vector} {
+    set determinant [det3 $matrix]
+    if {abs($determinant) < 1e-30} {
+        error "model: the ADC levels do not span a quadratic"
+    }
+    set result {}
+    for {set column 0} {$column < 3} {incr column} {
+        set replaced $matrix
+        for {set row 0} {$row < 3} {incr row} {
+            lset replaced $row $column [lindex $vector $row]
+        }
+        lappend result [expr {[det3 $replaced] / $determinant}]
+    }
+    return $result
+}
+
+proc model::det3 {m} {
+    lassign [lindex $m 0] a b c
+    lassign [lindex $m 1] d e f
+    lassign [lindex $m 2] g h i
+    return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
+}
+
+# Pedestal from the ADC run: OUT driven at a few levels, one HOLD pulse each.
+proc model::adc {raw vddd} {
+    set half [expr {$vddd / 2}]
+    set levels [levels_before $raw v(hold) v(out) $half]
+    set samples [held::samples $raw v(hold) v(adc) $half]
+    if {[llength $levels] != [llength $samples]} {
+        error "model: the ADC run gives [llength $levels] levels and [llength $samples] samples"
+    }
+    return [pedestal_fit [lmap level $levels {lindex $level 1}] [lmap sample $samples {lindex $sample 1}]]
 }
 
 # Time constant of OUT's return after the ADC's capacitor joins it at START:
@@ -129,28 +207,62 @@ proc model::settling {times out start} {
     return [measure::exp_tau $fitTimes $fitValues]
 }
 
-# Held output against skew from the edge run, the skew being RST_G's mid fall
-# less the laser drive's mid fall; the first window, from the operating
-# point, is left out and the last one, whose light ends long before the
-# release, is returned apart as the level without the edge's charge.
+# Levels against skew from the edge run, the skew being RST_G's mid fall less
+# the laser drive's mid fall, OUT read just before HOLD's fall. The first
+# window, from the operating point, is left out. The window with the largest
+# skew, whose light ends long before the release, is returned apart as the
+# level without the edge's charge. Returns {points dark}, points being
+# {skew level} pairs.
 proc model::edge_points {raw vddd} {
     set half [expr {$vddd / 2}]
     set times [rawfile::vector $raw time]
     set gates [measure::crossings $times [rawfile::vector $raw v(rst_g)] $half fall]
     set lasers [measure::crossings $times [rawfile::vector $raw v(laser_drive)] 0.5 fall]
-    set samples [held::samples $raw v(seq_hold) v(adc) $half]
+    set samples [levels_before $raw v(seq_hold) v(out) $half]
     set count [llength $samples]
     if {$count < 5 || [llength $gates] != $count || [llength $lasers] != $count} {
         error "model: the edge run gives $count held samples, [llength $gates] RST_G falls and [llength $lasers] laser falls"
     }
     set points {}
-    foreach gate [lrange $gates 1 end-1] laser [lrange $lasers 1 end-1] sample [lrange $samples 1 end-1] {
+    foreach gate [lrange $gates 1 end] laser [lrange $lasers 1 end] sample [lrange $samples 1 end] {
         if {[lindex $sample 0] < $gate} {
             error "model: a hold comes before its release"
         }
         lappend points [list [expr {$gate - $laser}] [lindex $sample 1]]
     }
-    return [list $points [lindex $samples end 1]]
+    set points [lsort -real -index 0 $points]
+    if {[lindex $points end 0] < 2e-9} {
+        error "model: the edge run has no window with the light off 2 ns before the release"
+    }
+    return [list [lrange $points 0 end-1] [lindex $points end 1]]
+}
+
+# Steady-current lead: with the laser on through the release and off at a
+# skew of -S, a one-pole switch that opens at gate_open after RST_G holds the
+# charge I (S + tau - gate_open); the transistors hold I (S + L). Returns
+# L - (tau - gate_open), the lead that the model adds for the current flowing
+# when its switch opens, averaged over the points at skews of -0.3 ns or less.
+proc model::steady_lead {points dark chargeGain tau gateOpen} {
+    variable laserCurrent
+    set leads {}
+    foreach point $points {
+        lassign $point skew value
+        if {![string is double -strict $skew] || ![string is double -strict $value]} {
+            error "model: '$point' is not a point"
+        }
+        if {$skew > -0.3e-9} {
+            continue
+        }
+        set charge [expr {($value - $dark) / $chargeGain}]
+        lappend leads [expr {$charge / $laserCurrent + $skew - ($tau - $gateOpen)}]
+    }
+    if {[llength $leads] < 2} {
+        error "model: [llength $leads] points with the laser on through the release, needs 2"
+    }
+    if {abs([lindex $leads 0] - [lindex $leads end]) > 20e-12} {
+        error "model: the steady-current lead spreads from [lindex $leads 0] to [lindex $leads end] s"
+    }
+    return [expr {[tcl::mathop::+ {*}$leads] / [llength $leads]}]
 }
 
 # Reset switch seen as one pole: with the laser on, the photodiode lacks
@@ -167,7 +279,7 @@ proc model::edge_fit {points dark chargeGain} {
     foreach point $points {
         lassign $point skew value
         set charge [expr {($value - $dark) / $chargeGain}]
-        if {$skew < $laserEdge || $charge <= 0} {
+        if {$skew < $laserEdge || $skew > 2e-9 || $charge <= 0} {
             continue
         }
         lappend skews $skew

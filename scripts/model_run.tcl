@@ -24,6 +24,7 @@ proc model_run::block_decks {} {
         model_timing "model timing: release path over the 32 taps and the LASER pin path"
         model_gain "model gain: held output against a known charge"
         model_edge "model edge: held output as the release steps across the laser's fall"
+        model_adc "model adc: the ADC's sample against the level it tracks"
     } {
         lappend decks $name [spicedeck::compose $title [spicedeck::body bench/$name.sp]]
     }
@@ -41,16 +42,22 @@ proc model_run::parameters {folder} {
     set chargeGain [expr {[dict get $gain gain] / [dict get $gain c_total]}]
     lassign [model::edge_points [rawfile::read [file join $folder model_edge.raw]] $vddd] points dark
     lassign [model::edge_fit $points $dark $chargeGain] tauEdge gateOpen
+    set lead [model::steady_lead $points $dark $chargeGain $tauEdge $gateOpen]
+    lassign [model::adc [rawfile::read [file join $folder model_adc.raw]] $vddd] pedestal slope curve
 
     set parameters [dict create \
         c_int [expr {[dict get $gain c_total] - 1.3e-12}] \
         tau_edge $tauEdge \
         gate_open $gateOpen \
+        steady_lead $lead \
         seq_output [dict get $timing seq_output] \
         insertion [dict get $timing insertion] \
         gain_error [expr {1.0 - [dict get $gain gain] / 2.0}] \
         offset [dict get $gain offset] \
-        tau_settle [dict get $gain tau_settle]]
+        tau_settle [dict get $gain tau_settle] \
+        pedestal $pedestal \
+        pedestal_slope $slope \
+        pedestal_curve $curve]
     set code 0
     foreach delay [dict get $timing fine] {
         dict set parameters fine$code $delay
@@ -76,6 +83,9 @@ proc model_run::figures {parameters} {
         tau_settle_ns [expr {1e9 * [dict get $parameters tau_settle]}] %.3f \
         tau_edge_ps [expr {1e12 * [dict get $parameters tau_edge]}] %.1f \
         gate_open_ps [expr {1e12 * [dict get $parameters gate_open]}] %.1f \
+        steady_lead_ps [expr {1e12 * [dict get $parameters steady_lead]}] %.1f \
+        pedestal_mv [expr {1e3 * [dict get $parameters pedestal]}] %.3f \
+        pedestal_slope_pct [expr {100.0 * [dict get $parameters pedestal_slope]}] %.3f \
         seq_output_ps [expr {1e12 * [dict get $parameters seq_output]}] %.1f \
         insertion_ns [expr {1e9 * [dict get $parameters insertion]}] %.4f \
         laser_pin_ps [expr {1e12 * [dict get $parameters laser_pin]}] %.1f \

@@ -130,4 +130,92 @@ test timing-garbled {a garbled record fails} -body {
     model::timing [rawfile::read $path] 5e-9 1.2
 } -returnCodes error -match glob -result {*non-numeric*}
 
+# ADC pedestal
+
+test pedestal-known {a quadratic pedestal comes back term by term} -body {
+    set levels {0.3 0.4 0.5 0.6 0.7}
+    set samples [lmap level $levels {expr {$level + 2.2e-3 + 5e-3 * ($level - 0.5) + 6e-3 * ($level - 0.5) ** 2}}]
+    lassign [model::pedestal_fit $levels $samples] pedestal slope curve
+    expr {abs($pedestal - 2.2e-3) < 1e-9 && abs($slope - 5e-3) < 1e-9 && abs($curve - 6e-3) < 1e-9}
+} -result 1
+
+test pedestal-sign {a sample below its level gives a negative pedestal and slope} -body {
+    set levels {0.7 0.3 0.5 0.4 0.6}
+    set samples [lmap level $levels {expr {$level - 1e-3 - 4e-3 * ($level - 0.5)}}]
+    lassign [model::pedestal_fit $levels $samples] pedestal slope curve
+    expr {abs($pedestal + 1e-3) < 1e-9 && abs($slope + 4e-3) < 1e-9 && abs($curve) < 1e-9}
+} -result 1
+
+test pedestal-too-few {three levels are not enough} -body {
+    model::pedestal_fit {0.3 0.5 0.7} {0.301 0.502 0.703}
+} -returnCodes error -match glob -result {*needs 4 or more*}
+
+test pedestal-garbled {a level that is not a number fails} -body {
+    model::pedestal_fit {0.3 0.4 high 0.6} {0.301 0.402 0.503 0.604}
+} -returnCodes error -match glob -result {*not a number*}
+
+test adc-record {the ADC run's levels and samples give the pedestal} -body {
+    set pedestal {{level} {expr {1.5e-3 + 8e-3 * ($level - 0.5)}}}
+    lassign [modelcase::adc_columns {0.3 0.4 0.5 0.6 0.7} $pedestal 1.2] names columns
+    set path [file join $scratch adc.raw]
+    rawwriter::write $path $names $columns
+    lassign [model::adc [rawfile::read $path] 1.2] offset slope curve
+    expr {abs($offset - 1.5e-3) < 1e-6 && abs($slope - 8e-3) < 1e-5 && abs($curve) < 1e-4}
+} -result 1
+
+test adc-missing {an ADC record without OUT fails} -body {
+    set pedestal {{level} {expr {1.5e-3}}}
+    lassign [modelcase::adc_columns {0.3 0.4 0.5 0.6 0.7} $pedestal 1.2] names columns
+    set path [file join $scratch adc_missing.raw]
+    rawwriter::write $path [lreplace $names 2 2 v(other)] $columns
+    model::adc [rawfile::read $path] 1.2
+} -returnCodes error -match glob -result {*no vector 'v(out)'*}
+
+test levels-before {the level is read before HOLD's fall, not after it} -body {
+    set pedestal {{level} {expr {0.01}}}
+    lassign [modelcase::adc_columns {0.3 0.6} $pedestal 1.2] names columns
+    set path [file join $scratch levels.raw]
+    rawwriter::write $path $names $columns
+    lmap sample [model::levels_before [rawfile::read $path] v(hold) v(adc) 0.6] {
+        format %.4f [lindex $sample 1]
+    }
+} -result {0.3000 0.6000}
+
+# steady-current lead
+
+test steady-lead-known {a 120 ps lead comes back from two windows} -body {
+    set tau 253e-12
+    set open 87e-12
+    set gain 1.69e11
+    set points {}
+    foreach skew {-0.6e-9 -1.1e-9 0.3e-9} {
+        set charge [expr {1e-3 * (-$skew + $tau - $open + 120e-12)}]
+        lappend points [list $skew [expr {0.3 + $gain * $charge}]]
+    }
+    format %.1f [expr {1e12 * [model::steady_lead $points 0.3 $gain $tau $open]}]
+} -result 120.0
+
+test steady-lead-sign {a switch that opens late gives a negative lead} -body {
+    set points {}
+    foreach skew {-1.1e-9 -0.6e-9} {
+        set charge [expr {1e-3 * (-$skew + 253e-12 - 87e-12 - 50e-12)}]
+        lappend points [list $skew [expr {0.3 + 1.69e11 * $charge}]]
+    }
+    format %.1f [expr {1e12 * [model::steady_lead $points 0.3 1.69e11 253e-12 87e-12]}]
+} -result -50.0
+
+test steady-lead-spread {two windows that disagree by more than 20 ps fail} -body {
+    set points [list [list -0.6e-9 [expr {0.3 + 1.69e11 * 1e-3 * 0.8e-9}]] \
+        [list -1.1e-9 [expr {0.3 + 1.69e11 * 1e-3 * 1.4e-9}]]]
+    model::steady_lead $points 0.3 1.69e11 253e-12 87e-12
+} -returnCodes error -match glob -result {*spreads*}
+
+test steady-lead-too-few {one window with the laser on is not enough} -body {
+    model::steady_lead {{-0.6e-9 0.45} {0.3e-9 0.31}} 0.3 1.69e11 253e-12 87e-12
+} -returnCodes error -match glob -result {*needs 2*}
+
+test steady-lead-garbled {a point that is not a number fails} -body {
+    model::steady_lead {{-0.6e-9 0.45} {-1.1e-9 lots}} 0.3 1.69e11 253e-12 87e-12
+} -returnCodes error -match glob -result {*not a point*}
+
 removeDirectory model_scratch

@@ -47,3 +47,26 @@ proc modelcase::timing_columns {event input insertion step laserDrive vddd {orde
     }
     return [list $names $columns]
 }
+
+# A record of HOLD pulses over a level that steps before each one, and an
+# ADC capacitor that tracks it and keeps LEVEL plus PEDESTAL(LEVEL) after
+# HOLD's fall.
+proc modelcase::adc_columns {levels pedestal vddd} {
+    set times {}
+    for {set i 0} {$i <= [llength $levels] * 200} {incr i} {
+        lappend times [expr {$i * 1e-9}]
+    }
+    set hold {}
+    set out {}
+    set adc {}
+    foreach time $times {
+        set index [expr {min(int($time / 200e-9), [llength $levels] - 1)}]
+        set level [lindex $levels $index]
+        set phase [expr {$time - $index * 200e-9}]
+        set high [expr {$phase >= 50e-9 && $phase < 150e-9}]
+        lappend hold [expr {$high ? $vddd : 0.0}]
+        lappend out $level
+        lappend adc [expr {$phase >= 150e-9 ? $level + [apply $pedestal $level] : $level}]
+    }
+    return [list {time v(hold) v(out) v(adc)} [list $times $hold $out $adc]]
+}
