@@ -5,8 +5,9 @@ model edge: held output as the release steps across the laser's fall
 * in the one before, from just before RST_G's fall onwards. In the last window
 * it falls 3.5 ns before RST_G, which gives the level without the edge's
 * charge but with the laser's own pedestal. In the two windows after it the
-* laser stays on through the release and falls 0.6 and 1.1 ns after RST_G, so
-* the photodiode takes a steady current while the switch opens. HOLD falls
+* laser stays on through the release and falls about 0.25 and 0.4 ns after
+* RST_G, as at the sweep's point before the edge, so the photodiode takes a
+* steady current while the switch opens. HOLD falls
 * 25 ns after the gate ends, so OUT has settled. The first window, which
 * starts from the operating point, is not used.
 
@@ -45,7 +46,7 @@ xbuf_az seq_az az_source vddd 0 sg13g2_buf_2
 blaser laser_drive 0 v = min(1, max(0, (time - floor(time / window) * window - 5n) / 100p))
 + * min(1, max(0, (release - (time - floor(time / window) * window)
 + + (floor(time / window) < 10 ? 0.15n - min(floor(time / window), 8) * 100p
-+ - max(floor(time / window) - 8, 0) * 3n : 0.75n + (floor(time / window) - 10) * 0.5n)) / 100p))
++ - max(floor(time / window) - 8, 0) * 3n : 0.5n + (floor(time / window) - 10) * 0.15n)) / 100p))
 vlaser_enable laser_enable 0 1
 vfluor_enable fluor_enable 0 0
 

@@ -241,7 +241,10 @@ proc model::edge_points {raw vddd} {
 # skew of -S, a one-pole switch that opens at gate_open after RST_G holds the
 # charge I (S + tau - gate_open); the transistors hold I (S + L). Returns
 # L - (tau - gate_open), the lead that the model adds for the current flowing
-# when its switch opens, averaged over the points at skews of -0.3 ns or less.
+# when its switch opens, averaged over the points at skews of -0.2 ns or less.
+# The lead grows with S, since the photodiode swings further before the
+# isolate switch joins it to INT, so the run keeps S near the sweep's point
+# before the edge.
 proc model::steady_lead {points dark chargeGain tau gateOpen} {
     variable laserCurrent
     set leads {}
@@ -250,7 +253,7 @@ proc model::steady_lead {points dark chargeGain tau gateOpen} {
         if {![string is double -strict $skew] || ![string is double -strict $value]} {
             error "model: '$point' is not a point"
         }
-        if {$skew > -0.3e-9} {
+        if {$skew > -0.2e-9} {
             continue
         }
         set charge [expr {($value - $dark) / $chargeGain}]
