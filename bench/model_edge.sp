@@ -2,14 +2,14 @@ model edge: held output as the release steps across the laser's fall
 
 * As the gate edge bench, in 110 ns windows: AZ falls, GATE rises, the delayed
 * reset falls at 25 ns, and the laser falls 100 ps earlier in each window than
-* in the one before, from just before RST_G's fall onwards. In the last window
+* in the one before, from just before RST_G's fall onwards. In windows 9 and 11
 * it falls 3.5 ns before RST_G, which gives the level without the edge's
-* charge but with the laser's own pedestal. In the two windows after it the
-* laser stays on through the release and falls about 0.25 and 0.4 ns after
-* RST_G, as at the sweep's point before the edge, so the photodiode takes a
-* steady current while the switch opens. HOLD falls
-* 25 ns after the gate ends, so OUT has settled. The first window, which
-* starts from the operating point, is not used.
+* charge but with the laser's own pedestal. In windows 10 and 12 the laser
+* stays on through the release and falls 0.2 ns after RST_G, as at the sweep's
+* point before the edge, so the photodiode takes a steady current while the
+* switch opens; a dark window ahead of each keeps the one before from leaving
+* its charge. HOLD falls 25 ns after the gate ends, so OUT has settled. The
+* first window, which starts from the operating point, is not used.
 
 .param window=110n release=25n
 .param fluor_peak=0
@@ -45,8 +45,8 @@ xbuf_az seq_az az_source vddd 0 sg13g2_buf_2
 * laser drive: on from 5 ns, 100 ps edges
 blaser laser_drive 0 v = min(1, max(0, (time - floor(time / window) * window - 5n) / 100p))
 + * min(1, max(0, (release - (time - floor(time / window) * window)
-+ + (floor(time / window) < 10 ? 0.15n - min(floor(time / window), 8) * 100p
-+ - max(floor(time / window) - 8, 0) * 3n : 0.5n + (floor(time / window) - 10) * 0.15n)) / 100p))
++ + (floor(time / window) < 9 ? 0.15n - floor(time / window) * 100p
++ : (floor(floor(time / window) / 2) * 2 == floor(time / window) ? 0.45n : -3.65n))) / 100p))
 vlaser_enable laser_enable 0 1
 vfluor_enable fluor_enable 0 0
 
@@ -54,7 +54,7 @@ vfluor_enable fluor_enable 0 0
 
 .control
 set num_threads=1
-tran 1n 1.32u
+tran 1n 1.43u
 write model_edge.raw v(adc) v(seq_hold) v(rst_g) v(laser_drive) v(out)
 .endc
 .end

@@ -41,7 +41,7 @@ proc transistor_deck {points} {
         + (300 + $last) * $clockPeriod + 30e-9}]
     append body "\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
     append body [format "tran 10n %.6g\n" $stop]
-    append body "write model_channel.raw v(adc) v(seq_hold)\nrusage totcputime\n.endc\n"
+    append body "write model_channel.raw v(adc) v(seq_hold)\nrusage everything\n.endc\n"
     return [spicedeck::compose "isslume whole channel over a skew sweep, for the model bench" $body]
 }
 
@@ -88,9 +88,10 @@ if {[catch {
         error "the transistor run holds [llength $samples] samples for [llength $points] points"
     }
     set transistor [lmap sample $samples {lindex $sample 1}]
-    if {[regexp {Total CPU time \(seconds\) = (\S+)} [dict get $logs model_channel] -> seconds]} {
-        puts [format "model: transistor sweep took %.0f CPU seconds" $seconds]
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} [dict get $logs model_channel] -> seconds]} {
+        error "the transistor sweep's log gives no analysis time"
     }
+    puts [format "model: transistor sweep took %.0f seconds of analysis" $seconds]
 
     # the same sweep on the model
     set image [model_run::compile $folder]

@@ -209,10 +209,10 @@ proc model::settling {times out start} {
 
 # Levels against skew from the edge run, the skew being RST_G's mid fall less
 # the laser drive's mid fall, OUT read just before HOLD's fall. The first
-# window, from the operating point, is left out. The window with the largest
-# skew, whose light ends long before the release, is returned apart as the
-# level without the edge's charge. Returns {points dark}, points being
-# {skew level} pairs.
+# window, from the operating point, is left out. The windows whose light ends
+# 2 ns or more before the release give the level without the edge's charge,
+# averaged. Returns {points dark}, points being {skew level} pairs of the
+# other windows.
 proc model::edge_points {raw vddd} {
     set half [expr {$vddd / 2}]
     set times [rawfile::vector $raw time]
@@ -224,25 +224,30 @@ proc model::edge_points {raw vddd} {
         error "model: the edge run gives $count held samples, [llength $gates] RST_G falls and [llength $lasers] laser falls"
     }
     set points {}
+    set darks {}
     foreach gate [lrange $gates 1 end] laser [lrange $lasers 1 end] sample [lrange $samples 1 end] {
         if {[lindex $sample 0] < $gate} {
             error "model: a hold comes before its release"
         }
-        lappend points [list [expr {$gate - $laser}] [lindex $sample 1]]
+        set skew [expr {$gate - $laser}]
+        if {$skew >= 2e-9} {
+            lappend darks [lindex $sample 1]
+        } else {
+            lappend points [list $skew [lindex $sample 1]]
+        }
     }
-    set points [lsort -real -index 0 $points]
-    if {[lindex $points end 0] < 2e-9} {
+    if {[llength $darks] == 0} {
         error "model: the edge run has no window with the light off 2 ns before the release"
     }
-    return [list [lrange $points 0 end-1] [lindex $points end 1]]
+    return [list [lsort -real -index 0 $points] [expr {[tcl::mathop::+ {*}$darks] / [llength $darks]}]]
 }
 
 # Steady-current lead: with the laser on through the release and off at a
 # skew of -S, a one-pole switch that opens at gate_open after RST_G holds the
 # charge I (S + tau - gate_open); the transistors hold I (S + L). Returns
 # L - (tau - gate_open), the lead that the model adds for the current flowing
-# when its switch opens, averaged over the points at skews of -0.2 ns or less.
-# The lead grows with S, since the photodiode swings further before the
+# when its switch opens, averaged over the points at skews of -0.15 ns or
+# less. The lead grows with S, since the photodiode swings further before the
 # isolate switch joins it to INT, so the run keeps S near the sweep's point
 # before the edge.
 proc model::steady_lead {points dark chargeGain tau gateOpen} {
@@ -253,7 +258,7 @@ proc model::steady_lead {points dark chargeGain tau gateOpen} {
         if {![string is double -strict $skew] || ![string is double -strict $value]} {
             error "model: '$point' is not a point"
         }
-        if {$skew > -0.2e-9} {
+        if {$skew > -0.15e-9} {
             continue
         }
         set charge [expr {($value - $dark) / $chargeGain}]
