@@ -39,7 +39,9 @@ proc transistor_deck {points} {
     set last [lindex $points end 0]
     set stop [expr {$firstWindow + ([llength $points] - 1) * $windowLength
         + (300 + $last) * $clockPeriod + 30e-9}]
-    append body "\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
+    # KLU costs more per load but far less per factorisation, about 15 % less
+    # in all on this deck
+    append body "\n.option klu\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
     append body [format "tran 10n %.6g\n" $stop]
     append body "write model_channel.raw v(adc) v(seq_hold)\nrusage everything\n.endc\n"
     return [spicedeck::compose "isslume whole channel over a skew sweep, for the model bench" $body]
