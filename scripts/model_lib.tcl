@@ -209,10 +209,12 @@ proc model::settling {times out start} {
 
 # Levels against skew from the edge run, the skew being RST_G's mid fall less
 # the laser drive's mid fall, OUT read just before HOLD's fall. The first
-# window, from the operating point, is left out. The windows whose light ends
-# 2 ns or more before the release give the level without the edge's charge,
-# averaged. Returns {points dark}, points being {skew level} pairs of the
-# other windows.
+# window, from the operating point, is left out. The first window whose light
+# ends 2 ns or more before the release gives the level without the edge's
+# charge. Later such windows only separate the steady-current windows, since
+# each window keeps a few % of the one before it in this run's short reset,
+# and are not used. Returns {points dark}, points being {skew level} pairs of
+# the other windows.
 proc model::edge_points {raw vddd} {
     set half [expr {$vddd / 2}]
     set times [rawfile::vector $raw time]
@@ -224,22 +226,22 @@ proc model::edge_points {raw vddd} {
         error "model: the edge run gives $count held samples, [llength $gates] RST_G falls and [llength $lasers] laser falls"
     }
     set points {}
-    set darks {}
+    set dark {}
     foreach gate [lrange $gates 1 end] laser [lrange $lasers 1 end] sample [lrange $samples 1 end] {
         if {[lindex $sample 0] < $gate} {
             error "model: a hold comes before its release"
         }
         set skew [expr {$gate - $laser}]
-        if {$skew >= 2e-9} {
-            lappend darks [lindex $sample 1]
-        } else {
+        if {$skew < 2e-9} {
             lappend points [list $skew [lindex $sample 1]]
+        } elseif {$dark eq ""} {
+            set dark [lindex $sample 1]
         }
     }
-    if {[llength $darks] == 0} {
+    if {$dark eq ""} {
         error "model: the edge run has no window with the light off 2 ns before the release"
     }
-    return [list [lsort -real -index 0 $points] [expr {[tcl::mathop::+ {*}$darks] / [llength $darks]}]]
+    return [list [lsort -real -index 0 $points] $dark]
 }
 
 # Steady-current lead: with the laser on through the release and off at a
