@@ -218,4 +218,39 @@ test steady-lead-garbled {a point that is not a number fails} -body {
     model::steady_lead {{-0.6e-9 0.45} {-1.1e-9 lots}} 0.3 1.69e11 253e-12 87e-12
 } -returnCodes error -match glob -result {*not a point*}
 
+# edge record
+
+test edge-points-dark {the first dark window gives the dark level, later ones are dropped} -body {
+    set windows {{0.1e-9 0.34} {0.2e-9 0.33} {0.3e-9 0.32} {3.9e-9 0.300} {-0.2e-9 0.39} {3.9e-9 0.306} {-0.2e-9 0.39}}
+    lassign [modelcase::edge_columns $windows 1.2] names columns
+    set path [file join $scratch edge.raw]
+    rawwriter::write $path $names $columns
+    lassign [model::edge_points [rawfile::read $path] 1.2] points dark
+    list [format %.3f $dark] [lmap point $points {format "%.2f %.2f" [expr {[lindex $point 0] * 1e9}] [lindex $point 1]}]
+} -result {0.300 {{-0.20 0.39} {-0.20 0.39} {0.20 0.33} {0.30 0.32}}}
+
+test edge-points-dark-order {a lower later dark window does not displace the first} -body {
+    set windows {{0.1e-9 0.34} {0.2e-9 0.33} {0.3e-9 0.32} {3.9e-9 0.306} {-0.2e-9 0.39} {3.9e-9 0.300} {-0.2e-9 0.39}}
+    lassign [modelcase::edge_columns $windows 1.2] names columns
+    set path [file join $scratch edge_order.raw]
+    rawwriter::write $path $names $columns
+    format %.3f [lindex [model::edge_points [rawfile::read $path] 1.2] 1]
+} -result 0.306
+
+test edge-points-no-dark {a run without a dark window fails} -body {
+    set windows {{0.1e-9 0.34} {0.2e-9 0.33} {0.3e-9 0.32} {0.4e-9 0.31} {-0.2e-9 0.39}}
+    lassign [modelcase::edge_columns $windows 1.2] names columns
+    set path [file join $scratch edge_nodark.raw]
+    rawwriter::write $path $names $columns
+    model::edge_points [rawfile::read $path] 1.2
+} -returnCodes error -match glob -result {*no window with the light off*}
+
+test edge-points-missing {a record without OUT fails} -body {
+    set windows {{0.1e-9 0.34} {0.2e-9 0.33} {0.3e-9 0.32} {3.9e-9 0.30} {-0.2e-9 0.39}}
+    lassign [modelcase::edge_columns $windows 1.2] names columns
+    set path [file join $scratch edge_missing.raw]
+    rawwriter::write $path [lreplace $names 4 4 v(other)] $columns
+    model::edge_points [rawfile::read $path] 1.2
+} -returnCodes error -match glob -result {*no vector 'v(out)'*}
+
 removeDirectory model_scratch

@@ -70,3 +70,44 @@ proc modelcase::adc_columns {levels pedestal vddd} {
     }
     return [list {time v(hold) v(out) v(adc)} [list $times $hold $out $adc]]
 }
+
+# An edge run record: one 100 ns window for each {skew level} pair, RST_G
+# falling at 30 ns, the laser SKEW before it, HOLD falling at 80 ns with OUT at
+# LEVEL. Every edge is a 10 ps ramp.
+proc modelcase::edge_columns {windows vddd} {
+    set times {0.0}
+    set edges {}
+    set index 0
+    foreach window $windows {
+        lassign $window skew level
+        set start [expr {$index * 100e-9}]
+        lappend edges [list [expr {$start + 30e-9}] rst_g] \
+            [list [expr {$start + 30e-9 - $skew}] laser] \
+            [list [expr {$start + 80e-9}] hold] \
+            [list [expr {$start + 95e-9}] rearm]
+        incr index
+    }
+    foreach edge $edges {
+        lappend times [expr {[lindex $edge 0] - 5e-12}] [expr {[lindex $edge 0] + 5e-12}]
+    }
+    lappend times [expr {$index * 100e-9}]
+    set times [lsort -real -unique $times]
+    set columns [list $times]
+    foreach name {rst_g laser hold out} {
+        set column {}
+        foreach time $times {
+            set window [expr {min(int($time / 100e-9), [llength $windows] - 1)}]
+            lassign [lindex $windows $window] skew level
+            set phase [expr {$time - $window * 100e-9}]
+            switch $name {
+                rst_g { set value [expr {$phase < 30e-9 ? $vddd : 0.0}] }
+                laser { set value [expr {$phase < 30e-9 - $skew ? 1.0 : 0.0}] }
+                hold { set value [expr {$phase > 40e-9 && $phase < 80e-9 ? $vddd : 0.0}] }
+                out { set value $level }
+            }
+            lappend column $value
+        }
+        lappend columns $column
+    }
+    return [list {time v(rst_g) v(laser_drive) v(seq_hold) v(out)} $columns]
+}
