@@ -31,21 +31,21 @@ module isslume_model (
     // reset switch and timing
     real tau_edge = 253e-12;
     real gate_open = 87.4e-12;
-    real steady_lead = 117e-12;
+    real steady_lead = 137.1e-12;
     real seq_output = 93.4e-12;
     real insertion = 808e-12;
     real fine_delay [0:31];
 
     // amplifier
     real ratio = 2.0;
-    real gain_error = 0.010383;
-    real offset = -1.067e-3;
+    real gain_error = 0.012298;
+    real offset = 2.036e-3;
     real tau_settle = 6.428e-9;
 
     // ADC pedestal against OUT, a quadratic about 0.5 V
-    real pedestal = 2.18e-3;
+    real pedestal = 2.178e-3;
     real pedestal_slope = 4.99e-3;
-    real pedestal_curve = 6.24e-3;
+    real pedestal_curve = 6.23e-3;
 
     // read noise at INT, off by default
     real noise = 0.0;
