@@ -40,8 +40,10 @@ proc transistor_deck {points} {
     set stop [expr {$firstWindow + ([llength $points] - 1) * $windowLength
         + (300 + $last) * $clockPeriod + 30e-9}]
     # KLU costs more per load but far less per factorisation, about 15 % less
-    # in all on this deck
-    append body "\n.option klu\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
+    # in all on this deck. It refuses the matrix that the tap mux's floating
+    # nodes give at slow_cold's operating point, so every node gets 1 Tohm to
+    # ground, which moves INT by nanovolts over a window.
+    append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
     append body [format "tran 10n %.6g\n" $stop]
     append body "write model_channel.raw v(adc) v(seq_hold)\nrusage everything\n.endc\n"
     return [spicedeck::compose "isslume whole channel over a skew sweep, for the model bench" $body]
