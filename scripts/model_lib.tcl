@@ -306,7 +306,7 @@ proc model::edge_fit {points dark chargeGain} {
     set tau [expr {-1.0 / $slope}]
     set x [expr {$laserEdge / (2 * $tau)}]
     set amplitude [expr {$laserCurrent * $tau * sinh($x) / $x}]
-    return [list $tau [expr {$tau * ($intercept - log($amplitude))}]]
+    return [list $tau [expr {$tau * (log($amplitude) - $intercept)}]]
 }
 
 # Sweep points: for each target skew after the laser's fall, the COARSE of 1

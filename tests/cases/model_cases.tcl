@@ -7,7 +7,7 @@ proc modelcase::edge_points {tau gateOpen chargeGain dark skews {current 1e-3} {
     set x [expr {$edge / (2 * $tau)}]
     set points {}
     foreach skew $skews {
-        set release [expr {$skew - $gateOpen}]
+        set release [expr {$skew + $gateOpen}]
         set charge [expr {$current * $tau * sinh($x) / $x * exp(-($release) / $tau)}]
         lappend points [list $skew [expr {$dark + $chargeGain * $charge}]]
     }
