@@ -5,10 +5,10 @@ model edge: held output as the release steps across the laser's fall
 * in the one before, from just before RST_G's fall onwards. In windows 9 and 11
 * it falls 3.5 ns before RST_G, which gives the level without the edge's
 * charge but with the laser's own pedestal. In windows 10 and 12 the laser
-* stays on through the release and falls 0.2 to 0.3 ns after RST_G, near the sweep's
-* point before the edge, so the photodiode takes a steady current while the
-* switch opens; a dark window ahead of each keeps the one before from leaving
-* its charge. HOLD falls 25 ns after the gate ends, so OUT has settled. The
+* stays on through the release and falls 0.2 to 0.3 ns after RST_G, near the
+* sweep's point before the edge, so the photodiode takes a steady current
+* while the switch opens. A dark window ahead of each keeps the one before
+* from leaving its charge. HOLD falls 25 ns after the gate ends, so OUT has settled. The
 * first window, which starts from the operating point, is not used.
 
 .param window=110n release=25n

@@ -30,8 +30,8 @@ module isslume_model (
 
     // reset switch and timing
     real tau_edge = 253e-12;
-    real gate_open = 87.4e-12;
-    real steady_lead = 137.1e-12;
+    real gate_open = -87.4e-12;
+    real steady_lead = -37.8e-12;
     real seq_output = 93.4e-12;
     real insertion = 808e-12;
     real fine_delay [0:31];
@@ -214,9 +214,9 @@ module isslume_model (
     always #1 advance();
 
     // release: PD's charge shares with INT's
-    // A current that still flows while the switch opens leaves more charge
-    // than the one-pole switch gives, steady_lead times the current, as the
-    // edge run measures with the laser on through the release.
+    // A current that still flows while the switch opens leaves a charge that
+    // differs from the one-pole switch's by steady_lead times the current, as
+    // the edge run measures with the laser on through the release.
     always @(negedge rst_delayed) begin
         advance();
         if (!PWRDN)
