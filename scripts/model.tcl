@@ -14,8 +14,9 @@ proc fail {message} {
 }
 
 # sweep: release lead over the light's fall near the edge, then coarse steps
+# down the decay, the longest last since the run stops at its hold
 set edgeTargets {-0.2e-9 0.3e-9}
-set coarseSteps {3 9 17}
+set coarseSteps {3 17}
 set firstWindow 0.8232e-6
 set windowLength 1e-6
 set clockPeriod 2e-9
@@ -38,9 +39,13 @@ proc transistor_deck {points} {
     set last [lindex $points end 0]
     set stop [expr {$firstWindow + ([llength $points] - 1) * $windowLength
         + (300 + $last) * $clockPeriod + 30e-9}]
-    append body "\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
+    # KLU costs more per load but far less per factorisation, about 15 % less
+    # in all on this deck. It refuses the matrix that the tap mux's floating
+    # nodes give at slow_cold's operating point, so every node gets 1 Tohm to
+    # ground, which moves INT by nanovolts over a window.
+    append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
     append body [format "tran 10n %.6g\n" $stop]
-    append body "write model_channel.raw v(adc) v(seq_hold)\nrusage totcputime\n.endc\n"
+    append body "write model_channel.raw v(adc) v(seq_hold)\nrusage everything\n.endc\n"
     return [spicedeck::compose "isslume whole channel over a skew sweep, for the model bench" $body]
 }
 
@@ -71,8 +76,8 @@ if {[catch {
     puts "model: whole channel over [llength $points] windows ($points) beside the edge block run"
     set logs [spicedeck::run_all [list model_channel [transistor_deck $points] \
         model_edge [dict get $decks model_edge]]]
-    puts "model: block run of the gain"
-    spicedeck::run model_gain [dict get $decks model_gain]
+    puts "model: block runs of the gain and the ADC's pedestal"
+    spicedeck::run_all [list model_gain [dict get $decks model_gain] model_adc [dict get $decks model_adc]]
 
     set parameters [model_run::parameters $folder]
     set channel [open [file join $folder model.params] w]
@@ -87,9 +92,10 @@ if {[catch {
         error "the transistor run holds [llength $samples] samples for [llength $points] points"
     }
     set transistor [lmap sample $samples {lindex $sample 1}]
-    if {[regexp {Total CPU time \(seconds\) = (\S+)} [dict get $logs model_channel] -> seconds]} {
-        puts [format "model: transistor sweep took %.0f CPU seconds" $seconds]
+    if {![regexp {Total analysis time \(seconds\) = (\S+)} [dict get $logs model_channel] -> seconds]} {
+        error "the transistor sweep's log gives no analysis time"
     }
+    puts [format "model: transistor sweep took %.0f seconds of analysis" $seconds]
 
     # the same sweep on the model
     set image [model_run::compile $folder]
