@@ -138,11 +138,14 @@ module seq_tb;
 
     // held samples
     // Dark samples must agree within 0.1 % of the 400 mV full scale at OUT.
-    // A lit sample, less the dark level and scaled by exp(skew / lifetime),
-    // must match the first lit one within 0.5 %, because only the programmed
-    // skew (2 ns a COARSE step and the fine delay of the loaded code) moves
-    // it. Lit windows with COARSE under 6 (laser edge still in the gate) or
-    // over 30 (under 3 % of the signal left) are counted, not compared.
+    // A lit sample must lie within 0.25 % of full scale (1 mV) of the first
+    // lit one's signal moved to its own skew (2 ns a COARSE step and the fine
+    // delay of the loaded code) by exp(-skew / lifetime). One COARSE step
+    // moves a compared sample by 13 % of its signal, 1.7 mV or more. The
+    // channel's own departure from that proportion, about 0.3 mV with the
+    // model's typical figures, stays well inside the band. Lit windows with
+    // COARSE under 6 (laser edge still in the gate) or over 30 are counted,
+    // not compared.
     localparam real FULL_SCALE = 0.4;
     localparam real LIFETIME = 15e-9;
     real dark_level;
@@ -155,7 +158,7 @@ module seq_tb;
     int parked_samples = 0;
 
     always @(channel.samples) begin
-        real skew, scaled;
+        real skew, scaled, expected;
         if (parked) begin
             // a park in HOLD's high phase ends it, and the ADC takes that sample
             parked_samples++;
@@ -181,8 +184,12 @@ module seq_tb;
                     have_lit = 1;
                     if (held - dark_level < 0.01 * FULL_SCALE)
                         held_mismatch("lit, at least 1 % FS over dark", dark_level, held);
-                end else if (scaled / lit_reference > 1.005 || scaled / lit_reference < 0.995)
-                    held_mismatch("lit, scaled to skew 0", lit_reference, scaled);
+                end else begin
+                    expected = dark_level + lit_reference * $exp(-skew / LIFETIME);
+                    if (held - expected > 0.0025 * FULL_SCALE
+                        || expected - held > 0.0025 * FULL_SCALE)
+                        held_mismatch("lit", expected, held);
+                end
             end
         end
     end

@@ -30,8 +30,8 @@ module isslume_model (
 
     // reset switch and timing
     real tau_edge = 253e-12;
-    real gate_open = 87.4e-12;
-    real steady_lead = 137.1e-12;
+    real gate_open = -87.4e-12;
+    real steady_lead = -37.8e-12;
     real seq_output = 93.4e-12;
     real insertion = 808e-12;
     real fine_delay [0:31];
