@@ -522,3 +522,31 @@ In the model bench's gain block run, the isolate switch's start-up park
 lasted until 5 ns and joined INT to PD while the laser was on. INT was left
 28 mV low, which showed as a false offset of -7.4 mV. The park now ends at
 0.5 ns, before the light.
+
+Model: release delay with its sign reversed
+-------------------------------------------
+
+The edge fit returned the reset switch's opening time after RST_G with its
+sign reversed against the model's use of it, and the test case that checked
+the fit built its records with the same reversal, so it passed. The model
+still matched typical through a fitted lead, but held 29 mV high after the
+edge at slow_cold (539.7 mV against 510.5 mV on transistors). The sign is
+corrected, and the test case now builds its records the way the model uses
+the figure.
+
+Model gain run: ADC pedestal taken as amplifier offset
+------------------------------------------------------
+
+Reading the gain block run on the ADC's capacitor put the sampling gate's
+pedestal (1.4 mV to 3.4 mV at typical, rising with level) into the
+amplifier's offset and gain. OUT is now read 0.5 ns before HOLD's fall in the
+gain and edge runs, and the pedestal is a model parameter from its own block
+run, which drives OUT from 0.3 V to 0.7 V through the ADC's input.
+
+Model sweep: no operating point with KLU at slow_cold
+-----------------------------------------------------
+
+KLU, which saves about 15 % of the transistor sweep's analysis time, rejected
+the singular matrix that the tap mux's floating nodes give at slow_cold. The
+model bench's channel deck now shunts every node with 1 Tohm (rshunt), which
+moves INT by nanovolts.
