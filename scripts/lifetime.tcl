@@ -146,7 +146,7 @@ proc record_table {paramsPath} {
     puts $channel ""
     puts $channel "The real-number model runs the channel over skew sweeps of a monoexponential"
     puts $channel "fluorescence decay, with read noise of [format %.1f [expr {[dict get $parameters noise] * 1e6}]] uV rms at INT per sample (the"
-    puts $channel "noise bench's .noise estimate at typical). Each case averages $longSweeps lit and $longSweeps"
+    puts $channel "noise deck's .noise estimate at typical and 85 C). Each case averages $longSweeps lit and $longSweeps"
     puts $channel "dark sweeps with fixed seeds, takes the dark level off and fits the lifetime"
     puts $channel "log-linearly over the points from 2 ns after the laser's fall to four lifetimes"
     puts $channel "whose signal is at least 20 times the averaged noise. The parameters come from"
@@ -209,8 +209,10 @@ if {[catch {
     spicedeck::environment
     set folder $env(SIGNOFF_DIR)
     set decks [model_run::block_decks]
+    # The read noise is specified at 85 C, as the noise row runs it, and the
+    # noise deck finds no operating point at slow_cold's 0 C.
     set noiseDeck [spicedeck::compose "isslume read noise per sample at INT, an estimate from .noise in each phase" \
-        [spicedeck::body bench/noise.sp]]
+        "[spicedeck::body bench/noise.sp]\n.temp 85"]
 
     puts "lifetime: block runs of the release path, gain, edge and ADC, and the noise deck"
     spicedeck::run_all [list model_timing [dict get $decks model_timing] \

@@ -108,9 +108,11 @@ everything that failed is listed in `signoff/pending`.
 `make check` is what CI runs (`.ci/run` installs the distribution packages,
 checks for the other tools and calls it). It netlists the xschem cells into
 `build/design`, draws the amplifier's GDS and LEF, compiles the sequencer for
-d_cosim, synthesises it onto the kit's standard cells, runs the Tcl tests (`tests/all.tcl`, which ends with a
-line `N passed, N failed`), runs `signoff run` on signoff/isslume.toml and
-signoff/amplifier.toml, and prints the open items.
+d_cosim, synthesises it onto the kit's standard cells, routes it with the
+stock OpenROAD flow into `build/flow` (for the active current), runs the Tcl
+tests (`tests/all.tcl`, which ends with a line `N passed, N failed`), runs
+`signoff run` on signoff/isslume.toml and signoff/amplifier.toml, and prints
+the open items.
 
 ## Views
 
