@@ -268,85 +268,277 @@ slow_cold (ss, 1.08 V, 0 C, worst-case passives) and fast_hot (ff, 1.32 V,
 Characteristics
 ---------------
 
-Figures from the CI run of ``signoff run signoff/isslume.toml`` at typical
-(tt, 1.2 V, 27 C) and at the worse of slow_cold (ss, 1.08 V, 0 C) and
-fast_hot (ff, 1.32 V, 85 C). The amplifier is simulated from its extracted
-layout and every other block from its schematic, except the fine-skew rows,
-whose bench holds no amplifier. The read noise is a .noise estimate at 85 C.
-Values that miss their limit are marked.
+Figures from the CI run of ``signoff run signoff/isslume.toml`` on a clean
+clone, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
+fast_hot (ff, 1.32 V, 85 C). "Extracted" means that the amplifier is
+simulated from its extracted layout (capacitance only) and every other block
+from its schematic. The fine-skew bench holds no amplifier, so its rows are
+schematic alone. The read noise is a .noise estimate at 85 C at each corner's
+process and supply. The power-down current is specified at fast_hot and the
+active current at typical only. Values that miss their limit are listed
+below the table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 34 14 11 11 11 8 11
 
    * - Characteristic
      - Limit
-     - Typical
-     - Worst corner
+     - typical
+     - slow_cold
+     - fast_hot
      - Unit
+     - Source
    * - Read noise at INT, per sample, 85 C
      - 90 max
      - 72.3
+     - 72.0
      - 74.2
      - uV rms
+     - extracted, .noise
    * - INL at the hold instant, of 200 mV at INT
      - 0.2 max
      - 0.037
+     - 0.065
      - 0.086
      - % FS
+     - extracted
    * - Gate-edge time constant
      - 500 max
      - 286
+     - 161
      - 324
      - ps
-   * - Fine skew step
-     - 65 to 130
-     - 83.5 to 97.5
-     - 65.8 to 136.6 (missed at slow_cold)
+     - extracted
+   * - Fine skew, smallest step
+     - 65 min
+     - 83.5
+     - 116.2
+     - 65.8
      - ps
+     - schematic
+   * - Fine skew, largest step
+     - 130 max
+     - 97.5
+     - 136.6
+     - 73.4
+     - ps
+     - schematic
    * - Fine skew range, code 0 to 31
      - 2000 min
      - 2777
+     - 3941
      - 2167
      - ps
+     - schematic
    * - Insertion delay, code 0
-     - 1.5 max
+     - 
      - 0.84
      - 1.37
+     - 0.59
      - ns
+     - schematic
    * - Wake-up, PWRDN release to a settled first sample, COARSE 127
      - 2 max
      - 1.717
      - 1.745
+     - 1.705
      - us
-   * - Power-down current, VDDA, VDDD and IREF, CLK stopped, fast_hot
+     - extracted
+   * - Power-down current, CLK stopped
      - 2 max
-     -
+     - 
+     - 
      - 0.461
      - uA
+     - extracted
    * - Active current, one window per microsecond
      - 0.7 max
-     - 0.494
-     -
+     - 0.486
+     - 
+     - 
      - mA
+     - extracted, routed sequencer
+   * - Lifetime error, whole channel, 15 ns
+     - 2 max (typical), 3 max
+     - 0.19
+     - 0.06
+     - 0.31
+     - %
+     - extracted
    * - Amplifier phase margin
      - 60 min
      - 74.6
      - 68.4
+     - 72.8
      - deg
+     - extracted
    * - Bias settling from a 1 us supply ramp
      - 5 max
      - 1.01
      - 1.09
+     - 1.01
      - us
-   * - Offset after auto-zero at INT, sigma of 8 samples
-     - reported
-     - 0.025
-     -
-     - mV
+     - extracted
+   * - Model against transistors, held output
+     - 1 max
+     - 2.27
+     - 4.71
+     - 44.19
+     - % FS
+     - model and extracted
+   * - Lifetime error, model, 15 ns (stretch)
+     - 5 max
+     - 0.02
+     - 0.17
+     - 0.01
+     - %
+     - model
 
-The insertion delay comes from the skew bench's separate print at each
-corner, and the offset from eight mismatch samples at typical.
+Missed in that run: the largest fine skew step at slow_cold (136.6 ps against
+130 ps), the model's agreement with the transistors at every corner (2.27 %,
+4.72 % and 44.2 % of full scale against 1 %, see below) and the stretch goal
+of 70 uV for the read noise. The insertion delay comes from the skew bench's
+separate print at each corner.
+
+With device mismatch (eight fixed-seed samples at typical, schematic), the
+smallest fine skew step lies between 66.9 ps and 78.7 ps, the largest
+between 96.2 ps and 111.7 ps and the range between 2580 ps and 2904 ps, all
+within their limits. The offset after auto-zero, referred to INT, has a
+sigma of 0.025 mV over the same eight samples (reported only).
+
+Sequencer
+---------
+
+The sequencer is routed by the kit's stock OpenROAD flow at 500 MHz with a
+5 % derate, timed at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners of the flow's platform. In the CI run's flow bench the worst
+setup slack is 0.483 ns (slow corner, 1.187 ns at the fast one), the worst
+hold slack 0.126 ns (fast corner, 0.298 ns at the slow one), and the routed
+design has no routing or antenna violation. The routed netlist draws
+220.1 uA at typical (OpenSTA with the flow's extracted parasitics and the
+activity of two steady windows simulated on that netlist), which is the
+sequencer's share of the active current above. Only clk_load has a clock
+tree. The self-checking testbench drives the real-number model from the
+sequencer's RTL and checks every window's phases and held value, including
+COARSE and FINE changes in mid-window, a power-down in mid-integration and
+the wake that follows. It counted no failure on the RTL, and the reset test
+found no unknown output after reset.
+
+Real-number model
+-----------------
+
+The model (model/isslume.sv) integrates the photocurrent on PD and INT,
+opens the reset switch with the gate-edge time constant after the release
+path's delay and the fine delay of the loaded code, shares charge at release
+and at the hold instant, amplifies with the gain and offset that auto-zero
+leaves and settles OUT with one time constant, and samples OUT onto the
+ADC's capacitor at HOLD's fall with the sampling gate's pedestal. Read noise
+is added as seeded Gaussian samples of the noise bench's figure. Every
+parameter comes from block runs that the model bench makes at the same
+corner (extracted amplifier, every other block from its schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 22 18 18 18
+
+   * - Corner
+     - COARSE, FINE
+     - Skew (ns)
+     - Model (mV)
+     - Transistors (mV)
+     - Difference (mV, % FS)
+   * - typical
+     - 2, 1
+     - 0.89
+     - 591.6
+     - 600.7
+     - -9.1 (2.27 %)
+   * - typical
+     - 1, 30
+     - 1.40
+     - 522.1
+     - 523.1
+     - -1.0 (0.25 %)
+   * - typical
+     - 3, 0
+     - 2.81
+     - 488.0
+     - 488.5
+     - -0.5 (0.12 %)
+   * - typical
+     - 17, 0
+     - 30.81
+     - 332.0
+     - 331.8
+     - +0.2 (0.05 %)
+   * - slow_cold
+     - 1, 14
+     - 0.97
+     - 557.4
+     - 576.3
+     - -18.9 (4.72 %)
+   * - slow_cold
+     - 1, 18
+     - 1.44
+     - 507.6
+     - 510.5
+     - -2.9 (0.72 %)
+   * - slow_cold
+     - 3, 0
+     - 3.31
+     - 468.6
+     - 469.2
+     - -0.6 (0.14 %)
+   * - slow_cold
+     - 17, 0
+     - 31.31
+     - 328.8
+     - 328.7
+     - +0.2 (0.04 %)
+   * - fast_hot
+     - 2, 5
+     - 0.90
+     - 636.2
+     - 617.5
+     - +18.7 (4.67 %)
+   * - fast_hot
+     - 2, 12
+     - 1.38
+     - 550.8
+     - 542.0
+     - +8.8 (2.19 %)
+   * - fast_hot
+     - 3, 0
+     - 2.57
+     - 509.7
+     - 686.5
+     - -176.8 (44.19 %)
+   * - fast_hot
+     - 17, 0
+     - 30.57
+     - 335.2
+     - 334.9
+     - +0.4 (0.09 %)
+
+The table gives the held output over the model bench's skew sweep in the CI
+run: one point with the release just before the laser's fall, one just
+after it, and two down the decay. At COARSE 17 the model follows the
+transistors within 0.1 % of full scale at every corner, and at COARSE 3
+within 0.15 % at typical and slow_cold. Near the edge it does not: with the
+release within a few hundred picoseconds of the laser's fall the held output
+moves by about 0.17 mV a picosecond under the laser's 1 mA, and the model's
+treatment of the photodiode while the reset switch opens leaves up to 19 mV
+(4.7 % of full scale). At fast_hot the transistor run held its COARSE 3
+window at 686 mV, as if the gate had opened before the laser's edge, which no
+other corner shows and which is not explained. The model's agreement row is
+therefore missed and listed as open.
+
+The lifetime bench runs the model with read noise at each corner, averages
+eight skew sweeps and fits the 15 ns decay log-linearly. It recovers the
+lifetime within 0.017 %, 0.169 % and 0.010 % at typical, slow_cold and
+fast_hot. The longer run of ``make lifetime`` at typical (doc/lifetime.rst)
+recovers lifetimes from 2 ns to 30 ns at three signal levels within 1 %.
 
 Characteristic curves
 ---------------------

@@ -462,7 +462,9 @@ taken as differences of samples (lifetime, wake, gate edge) were not moved,
 but an absolute held output carried an error that depended on where the
 crossing fell in the glitch. The capacitor is now read 1 ns after the
 crossing, when the gate is open and AZ has not yet moved OUT, which is the
-value that the ADC converts.
+value that the ADC converts. Because the pedestal rises with OUT's level, the
+whole channel's lifetime error moved in the next CI run from 0.091 % to
+0.191 % at typical and from 0.164 % to 0.313 % at fast_hot, within its limits.
 
 Sequencer flow: prescaled paths timed as one cycle
 --------------------------------------------------

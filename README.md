@@ -35,12 +35,12 @@ sequencer times every phase, and PWRDN drops the macro to leakage.
 ## Results
 
 Every figure below comes from the CI run of `make check` on a clean clone of
-the code that this table describes (`signoff run signoff/isslume.toml`, 20
-minutes of wall time on 8 cores). "Extracted" means that the amplifier was
-simulated from its extracted layout (capacitance only) and every other block
-from its schematic. The sequencer runs as RTL under d_cosim with its output
-stages as transistors. The worst corner is given where the row holds at every
-corner. Rows that miss are listed in `signoff/pending`.
+the code that this table describes (`signoff run signoff/isslume.toml`).
+"Extracted" means that the amplifier was simulated from its extracted layout
+(capacitance only) and every other block from its schematic. The sequencer
+runs as RTL under d_cosim with its output stages as transistors. The worst
+corner is given where the row holds at every corner. Rows that miss are
+listed in `signoff/pending`.
 
 | Row | Limit | Typical | Worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -56,25 +56,28 @@ corner. Rows that miss are listed in `signoff/pending`.
 | range, 8 mismatch samples | 2000 ps min | 2580 ps | | schematic | met |
 | wake-up to a settled first sample, COARSE 127 | 2 us max | 1.717 us | 1.745 us (slow_cold) | extracted | met |
 | power-down current, fast_hot, CLK stopped | 2 uA max | | 0.461 uA | extracted, sequencer as standard cells | met |
-| active current, typical | 0.7 mA max | 0.494 mA | | extracted and OpenSTA | met |
-| lifetime from the whole channel, typical | 2 % max | 0.091 % | | extracted | met |
-| lifetime from the whole channel | 3 % max | 0.091 % | 0.164 % (fast_hot) | extracted | met |
+| active current, typical | 0.7 mA max | 0.486 mA | | extracted, routed sequencer in OpenSTA | met |
+| lifetime from the whole channel, typical | 2 % max | 0.191 % | | extracted | met |
+| lifetime from the whole channel | 3 % max | 0.191 % | 0.313 % (fast_hot) | extracted | met |
 | amplifier phase margin | 60 deg min | 74.6 deg | 68.4 deg (slow_cold) | extracted | met |
 | bias start-up | 5 us max | 1.01 us | 1.09 us (slow_cold) | extracted | met |
 | offset after auto-zero, sigma | reported | 0.025 mV | | extracted, 8 samples | reported |
-| model against transistors | 1 % FS max | | | | model not built |
-| lifetime from the model, stretch | 5 % max | | | | model not built |
-| sequencer testbench failures | 0 | 0 | | RTL in Icarus | met |
+| model against transistors | 1 % FS max | 2.27 % | 44.2 % (fast_hot) | model and extracted | missed |
+| lifetime from the model, stretch | 5 % max | 0.017 % | 0.169 % (slow_cold) | model | stretch, met |
+| sequencer testbench failures | 0 | 0 | | RTL and model in Icarus | met |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
-| flow setup and hold slack, violations | 0 ns min, 0 | | | | flow not built |
+| setup slack, slow and fast, 5 % derate | 0 ns min | | 0.483 ns (slow) | routed sequencer | met |
+| hold slack, slow and fast, 5 % derate | 0 ns min | | 0.126 ns (fast) | routed sequencer | met |
+| routing and antenna violations | 0 | | 0 | routed sequencer | met |
 
 The amplifier's own configuration, `signoff/amplifier.toml`, ends SIGNOFF PASS
 in the same run: zero DRC errors, an LVS match, extraction, its LEF, and its
-phase margin of 74.6, 68.4 and 72.8 degrees at typical, slow_cold and
-fast_hot. The active current is 265.7 uA of analog blocks and output stages
-from a transistor run of two windows and 228.3 uA of sequencer logic from
-OpenSTA on the synthesised netlist, with an estimated clock net and no clock
-tree. The crossings are in doc/crossings.rst.
+phase margin at every corner. The active current is 265.7 uA of analog blocks
+and output stages from a transistor run of two windows and 220.1 uA of
+sequencer logic from OpenSTA on the routed netlist with its extracted
+parasitics. The model's agreement is given point by point in the datasheet,
+the crossings are in doc/crossings.rst, and the long lifetime run on the
+model is in doc/lifetime.rst.
 
 ## Running it
 
@@ -133,28 +136,36 @@ the open items.
 
 ## CI time
 
-The final `.ci/run` on a clean clone took 20.1 minutes of wall time and 124
+The final `.ci/run` on a clean clone took 30.7 minutes of wall time and 184
 CPU minutes on 8 cores. The figures below are the summed wall times of each
-bench's runs in that `signoff run`, on a fully loaded machine, so they
-overstate the CPU time of a quiet run.
+bench's runs in that `signoff run`, on a fully loaded machine, taken from the
+run folders' first and last files. They overstate the CPU time of a quiet
+run, and they understate the model, lifetime and wake benches, which run two
+or three ngspice processes side by side.
 
 | Bench | Runs | Minutes, all runs |
 |---|---|---|
-| skew | 3 corners and 8 mismatch samples | 48.2 |
-| wake | 3 corners, 3 cases each side by side | 22.4 |
-| channel | 3 corners | 19.5 |
-| active | typical, with OpenSTA | 8.4 |
-| inl | 3 corners | 6.3 |
-| gate_edge | 3 corners | 4.8 |
-| powerdown | fast_hot | 2.9 |
-| offset | 8 mismatch samples | 1.3 |
-| stability, noise, startup | 3 corners each | 2.5 |
+| skew | 3 corners and 8 mismatch samples | 66.5 |
+| wake | 3 corners, 3 cases each side by side | 27.2 |
+| channel | 3 corners | 25.0 |
+| model | 3 corners, block runs beside the transistor sweep | 17.1 |
+| lifetime | 3 corners, block runs side by side | 10.6 |
+| inl | 3 corners | 10.0 |
+| active | typical, with OpenSTA on the routed sequencer | 9.3 |
+| gate_edge | 3 corners | 7.6 |
+| powerdown | fast_hot | 3.6 |
+| offset | 8 mismatch samples | 2.1 |
+| flow | one run of the stock OpenROAD flow | 1.9 |
+| stability, noise, startup | 3 corners each | 2.6 |
 | seq, seq_reset | one each | under 0.1 |
 
-The planted faults took another 1.6 minutes of wall time, and the amplifier's
-configuration (drc, lvs, pex, lef, its stability row and its fault) under one
-minute. The benches `typ`, `seq_cosim` and `accuracy` are not run by
-`signoff run`, because no row uses them.
+The build before it (netlists, layout, the sequencer's d_cosim images,
+synthesis and one run of the flow for the active current) and the Tcl tests
+took 2.4 minutes, and the four planted faults of signoff/isslume.toml another
+3.7 minutes of wall time. The amplifier's configuration (drc, lvs, pex, lef,
+its stability row and its fault) took under a minute. The benches `typ`,
+`seq_cosim` and `accuracy` are not run by `signoff run`, because no row uses
+them.
 
 ## Layout of the project
 
