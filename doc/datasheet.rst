@@ -535,8 +535,8 @@ other corner shows and which is not explained. The model's agreement row is
 therefore missed and listed as open.
 
 The lifetime bench runs the model with read noise at each corner, averages
-eight skew sweeps and fits the 15 ns decay log-linearly. It recovers the
-lifetime within 0.017 %, 0.169 % and 0.010 % at typical, slow_cold and
+eight skew sweeps and fits the 15 ns decay log-linearly. In the CI run it
+recovers the lifetime within 0.017 %, 0.169 % and 0.010 % at typical, slow_cold and
 fast_hot. The longer run of ``make lifetime`` at typical (doc/lifetime.rst)
 recovers lifetimes from 2 ns to 30 ns at three signal levels within 1 %.
 

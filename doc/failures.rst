@@ -469,8 +469,9 @@ whole channel's lifetime error moved in the next CI run from 0.091 % to
 Sequencer flow: prescaled paths timed as one cycle
 --------------------------------------------------
 
-The first routed sequencer missed setup by 1.6 ns at the enable of the
-target register's clock gate. Paths among the registers and clock gates
+In the flow bench's runs while the constraints were written, the first
+routed sequencer missed setup by 1.6 ns at the enable of the target
+register's clock gate. Paths among the registers and clock gates
 under the prescaled clock were timed as single 2 ns cycles, although they
 see one edge in four cycles. They now carry a multicycle of 4 for setup and
 3 for hold. The path from the window-load registers (COARSE and READY) into
@@ -483,7 +484,8 @@ by a timing simulation.
 Sequencer flow: placement and inputs
 ------------------------------------
 
-Detailed placement failed at the clock-tree stage: the speed-oriented
+In the same flow bench runs, detailed placement failed at the clock-tree
+stage: the speed-oriented
 mapping gave 6,500 um2 of cells in a 9,400 um2 core before the hold buffers
 were added. The flow now maps for area (ABC_AREA). Inputs with a 1 ns
 budget into registers whose clock arrives 1.1 to 1.3 ns late at the slow
@@ -493,8 +495,9 @@ corner needed three delay cells each for hold and then missed setup by
 Sequencer flow: clock tree power
 --------------------------------
 
-The stock clock tree put 28 sg13g2_buf_4 on the nine gated clock nets, and
-the routed sequencer drew 547 uA, which would have put the macro at about
+With the stock clock tree (28 sg13g2_buf_4 on the nine gated clock nets),
+the routed sequencer drew 547 uA in OpenSTA at typical (make seq-power on
+that flow run's netlist), which would have put the macro at about
 0.81 mA against 0.7. Only clk_load (13 sinks, over the Liberty fanout limit
 of 8) now gets a tree. Every other clock net has eight sinks or fewer and is
 driven by its clock gate alone. The routed sequencer draws 220.1 uA.
