@@ -51,17 +51,20 @@ proc verdicts {log bench crossing} {
     return $result
 }
 
+# every bench once, with the blocks that it covers
+set benches {}
+foreach {block bench} $blocks {
+    dict lappend covered $bench $block
+    if {$bench ni $benches} {
+        lappend benches $bench
+    }
+}
+
 # -report writes the table again from the logs of the last run
 if {$argv ne "-report"} {
     file mkdir $logFolder
     foreach file [glob -nocomplain $logFolder/*] {
         file delete $file
-    }
-    set benches {}
-    foreach {block bench} $blocks {
-        if {$bench ni $benches} {
-            lappend benches $bench
-        }
     }
     set pipes {}
     foreach bench $benches {
@@ -75,7 +78,8 @@ if {$argv ne "-report"} {
 
 set failures 0
 set rows {}
-foreach {block bench} $blocks {
+foreach bench $benches {
+    set blockList [join [dict get $covered $bench] ", "]
     foreach crossing $crossings {
         set logFile $logFolder/$bench.$crossing.log
         set log ""
@@ -92,7 +96,7 @@ foreach {block bench} $blocks {
         }
         foreach item $found {
             lassign $item row figure verdict
-            lappend rows [list $block $bench [dict get $crossingText $crossing] $row $figure $verdict]
+            lappend rows [list $bench $blockList [dict get $crossingText $crossing] $row $figure $verdict]
         }
     }
 }
@@ -129,7 +133,7 @@ with the passives of the other extreme. The verdicts are those that\
 ``signoff sim`` prints for the specification's rows, on the netlists that\
 sign-off simulates. This file\
 is written by ``make crossings`` (scripts/crossings.tcl) and is not part of CI.\n"
-puts $channel [rst_table {Block Bench Crossing Row Figure Verdict} $rows]
+puts $channel [rst_table {Bench Blocks Crossing Row Figure Verdict} $rows]
 close $channel
 puts "crossings: doc/crossings.rst written, $failures runs failed"
 exit [expr {$failures > 0}]
