@@ -271,34 +271,89 @@ proc noise_raw {path densities {weighted 1}} {
     rawwriter::write $path $names $columns
 }
 
+# the run folder's netlist, from tests/cases, beside the raw file
+proc noise_folder {name {netlist noise_extracted.spice}} {
+    set folder [fresh $name]
+    file copy [file join $::here cases $netlist] [file join $folder cells.spice]
+    return $folder
+}
+
+proc run_noise {folder} {
+    set status [catch {exec tclsh [file join $::scripts noise_post.tcl] $folder \
+        [file join $::here cases noise_schematic.spice] 2>@1} output]
+    return [list $status $output]
+}
+
 test noise-share {2e-8 V/rtHz over 1 MHz is 20 uV at ADC, 10 uV at INT, and a 1e-8 device is half} -body {
-    set folder [fresh noise]
-    noise_raw [file join $folder noise_amp.raw] {xamp.xm1 2e-8 xamp.xm2 1e-8}
-    lassign [run_post noise_post.tcl $folder] status output
+    set folder [noise_folder noise]
+    noise_raw [file join $folder noise_amp.raw] {xamp.x3 2e-8 xamp.x2 1e-8}
+    lassign [run_noise $folder] status output
     list $status [figure $output device_largest_uv] \
-        [regexp {xamp.xm1 +10.00\n +xamp.xm2 +5.00} $output]
+        [regexp {MP1 +10.00\n +M2 +5.00} $output]
 } -result {0 10 1}
 
 test noise-share-order {the larger share comes first in either order of the file} -body {
-    set folder [fresh noise_order]
-    noise_raw [file join $folder noise_amp.raw] {xamp.xm2 1e-8 xamp.xm1 2e-8}
-    lassign [run_post noise_post.tcl $folder] status output
-    list $status [figure $output device_largest_uv] [regexp {^[^\n]*\n +xamp.xm1 } $output]
+    set folder [noise_folder noise_order]
+    noise_raw [file join $folder noise_amp.raw] {xamp.x2 1e-8 xamp.x3 2e-8}
+    lassign [run_noise $folder] status output
+    list $status [figure $output device_largest_uv] [regexp {^[^\n]*\n +MP1 } $output]
 } -result {0 10 1}
 
+test noise-share-fingers {two fingers of M1, one with drain and source swapped, add in power} -body {
+    set folder [noise_folder noise_fingers]
+    noise_raw [file join $folder noise_amp.raw] {xamp.x0 1e-8 xamp.x1 1e-8 xamp.x2 1e-8}
+    lassign [run_noise $folder] status output
+    list $status [regexp {M1 +7.07\n +M2 +5.00} $output]
+} -result {0 1}
+
+test noise-share-dummies {dummies of one bus take its name, bench devices their instance path} -body {
+    set folder [noise_folder noise_dummies]
+    noise_raw [file join $folder noise_amp.raw] {xamp.x4 1e-8 xadc.xp 3e-8}
+    lassign [run_noise $folder] status output
+    list $status [regexp {ADC.XP +15.00\n +MDUM +5.00} $output]
+} -result {0 1}
+
+test noise-share-schematic {a schematic amplifier keeps its own names} -body {
+    set folder [noise_folder noise_schematic noise_schematic.spice]
+    noise_raw [file join $folder noise_amp.raw] {xamp.xm2 1e-8}
+    lassign [run_noise $folder] status output
+    list $status [regexp {M2 +5.00} $output]
+} -result {0 1}
+
+test noise-share-unmatched {an amplifier device with no schematic match fails and is named} -body {
+    set folder [noise_folder noise_unmatched]
+    set path [file join $folder cells.spice]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts $channel [string map {"X3 VDDA pb dl" "X3 VDDA pb dr"} $text]
+    close $channel
+    noise_raw [file join $folder noise_amp.raw] {xamp.x3 1e-8}
+    lassign [run_noise $folder] status output
+    list $status [string match {*x3 * matches no schematic device*} $output]
+} -result {1 1}
+
+test noise-share-no-netlist {a run folder without its netlist fails} -body {
+    set folder [fresh noise_no_netlist]
+    noise_raw [file join $folder noise_amp.raw] {xamp.x2 1e-8}
+    lassign [run_noise $folder] status output
+    list $status [string match {*no netlist*cells.spice*} $output]
+} -result {1 1}
+
 test noise-share-no-weight {a file without the weight fails} -body {
-    set folder [fresh noise_weight]
-    noise_raw [file join $folder noise_amp.raw] {xamp.xm1 2e-8} 0
-    lassign [run_post noise_post.tcl $folder] status output
+    set folder [noise_folder noise_weight]
+    noise_raw [file join $folder noise_amp.raw] {xamp.x2 2e-8} 0
+    lassign [run_noise $folder] status output
     list $status [string match {*weight*} $output]
 } -result {1 1}
 
 test noise-share-garbled {a garbled raw file fails} -body {
-    set folder [fresh noise_garbled]
+    set folder [noise_folder noise_garbled]
     set channel [open [file join $folder noise_amp.raw] w]
     puts $channel "Title: broken\nNo. Variables: 3\nBinary:\nxyz"
     close $channel
-    lassign [run_post noise_post.tcl $folder] status output
+    lassign [run_noise $folder] status output
     set status
 } -result 1
 
