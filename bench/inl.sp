@@ -53,6 +53,14 @@ XBIAS iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd 0 bias
 XAMP int out vcm vref az pwrdn vbn vbp vcasn vcasp vdda 0 amplifier
 XADC out hold adc vddd 0 adc_input
 
+* slow_cold's operating point fell back on a transient one until the
+* auto-zero logic had nodesets and every node 1 Tohm, which moves INT by
+* nanovolts over a window
+.option rshunt=1e12
+.nodeset v(vbn)=0.47 v(vbp)=0.44 v(vcasn)=0.47 v(vcasp)=0.36 v(iref)=0.52
+.nodeset v(int)=0.3 v(pd)=0.3 v(xamp.sum)=0.6 v(out)=0.6 v(xamp.plate)=0.3
+.nodeset v(xamp.azb)=0 v(xamp.azp)={vddd} v(xamp.p1)={vddd} v(xamp.p2)=0
+
 .control
 set num_threads=1
 let inl_worst = -1
