@@ -13,8 +13,9 @@ vfine seq_fine_code 0 {seq_fine}
 
 .control
 set num_threads=1
-save v(vddd) v(seq_laser_l) v(seq_rst) v(seq_ready_l) v(seq_park_n)
+save v(vddd) v(seq_laser_l) v(seq_rst) v(seq_ready_l) v(seq_laser_a) v(seq_rst_a) v(seq_az_a) v(seq_gate_a) v(seq_iso_a) v(seq_hold_a) v(seq_ready_a) v(seq_park_n) v(seq_coarse_code)
 tran 1n 3u
+write seq_cosim.raw v(seq_laser_a) v(seq_rst_a) v(seq_az_a) v(seq_gate_a) v(seq_iso_a) v(seq_hold_a) v(seq_ready_a) v(seq_park_n) v(seq_coarse_code)
 
 let supply = v(vddd)[length(v(vddd)) - 1]
 let half = supply / 2

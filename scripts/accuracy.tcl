@@ -2,13 +2,13 @@
 # compared on the held output. Run once by `make accuracy`, not in CI.
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spicedeck rawfile measure held} {
+foreach library {spicedeck rawfile measure held edge_audit} {
     source [file join $here $library.tcl]
 }
 
 set fullScale 0.4
 set stop 2.6u
-set vectors {v(adc) v(seq_hold)}
+set vectors [concat v(adc) v(seq_hold) [edge_audit::vectors]]
 
 if {[catch {
     spicedeck::environment
@@ -29,7 +29,12 @@ if {[catch {
     spicedeck::run_all $decks
 
     set held {}
+    set audit {}
     foreach tolerance {1e-3 1e-4} {
+        foreach line [edge_audit::bench_run [file join $env(SIGNOFF_DIR) accuracy_$tolerance.raw] \
+                [file join $env(SIGNOFF_DIR) accuracy_$tolerance.log]] {
+            lappend audit [regsub { = } $line "_[string map {- {}} $tolerance] = "]
+        }
         set raw [rawfile::read [file join $env(SIGNOFF_DIR) accuracy_$tolerance.raw]]
         set samples [held::samples $raw v(seq_hold) v(adc) 0.6]
         if {[llength $samples] != 2} {
@@ -42,6 +47,7 @@ if {[catch {
     exit 1
 }
 
+puts [join $audit \n]
 set worst 0.0
 foreach name {dark lit} coarse [dict get $held 1e-3] fine [dict get $held 1e-4] {
     set difference [expr {100.0 * abs($coarse - $fine) / $fullScale}]

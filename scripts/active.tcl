@@ -4,7 +4,9 @@
 # Run by signoff as a command bench, from the project's root.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here spicedeck.tcl]
+foreach library {spicedeck rawfile measure edge_audit} {
+    source [file join $here $library.tcl]
+}
 
 proc fail {message} {
     puts stderr "active: $message"
@@ -25,6 +27,8 @@ if {[catch {
     # analog blocks and output stages, two whole lit windows after the wake count
     set body [spicedeck::body bench/active.sp]
     set log [spicedeck::run active [spicedeck::compose "isslume active current" $body]]
+    set audit [edge_audit::bench_run [file join $env(SIGNOFF_DIR) active.raw] \
+        [file join $env(SIGNOFF_DIR) active.log]]
     foreach name {window_start window_end analog_vdda_ua analog_vddd_ua analog_iref_ua} {
         if {![regexp -line "^$name\\s+=\\s+(\\S+)" $log -> value] || ![string is double -strict $value]} {
             error "no $name in the transistor run, see active.log"
@@ -35,6 +39,7 @@ if {[catch {
     fail $message
 }
 
+puts [join $audit \n]
 set analogUa [expr {$figure(analog_vdda_ua) + $figure(analog_vddd_ua) + $figure(analog_iref_ua)}]
 foreach name {analog_vdda_ua analog_vddd_ua analog_iref_ua} {
     puts [format "%s = %.2f" $name $figure($name)]

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach library {rawfile measure held} {
+foreach library {rawfile measure held edge_audit} {
     source [file join $here $library.tcl]
 }
 
@@ -8,6 +8,7 @@ set lifetime 15e-9
 
 if {[catch {
     set folder [held::run_folder $argv]
+    set audit [edge_audit::bench_run [file join $folder channel.raw] [file join $folder run.log]]
     set raw [rawfile::read [file join $folder channel.raw]]
     set samples [held::samples $raw v(seq_hold) v(adc) 0.6]
     if {[llength $samples] != 3} {
@@ -20,6 +21,7 @@ if {[catch {
     exit 1
 }
 
+puts [join $audit \n]
 held::figure dark_mv [expr {$dark * 1e3}]
 held::figure held_mv [expr {$early * 1e3}]
 held::figure held_late_mv [expr {$late * 1e3}]

@@ -4,7 +4,7 @@
 # command bench.
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spicedeck rawfile measure held model_lib model_run} {
+foreach library {spicedeck rawfile measure held edge_audit model_lib model_run} {
     source [file join $here $library.tcl]
 }
 
@@ -43,9 +43,10 @@ proc transistor_deck {points} {
     # in all on this deck. It refuses the matrix that the tap mux's floating
     # nodes give at slow_cold's operating point, so every node gets 1 Tohm to
     # ground, which moves INT by nanovolts over a window.
-    append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
+    set vectors [concat v(adc) v(seq_hold) [edge_audit::vectors]]
+    append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave $vectors\n"
     append body [format "tran 10n %.6g\n" $stop]
-    append body "write model_channel.raw v(adc) v(seq_hold)\nrusage everything\n.endc\n"
+    append body "write model_channel.raw $vectors\nrusage everything\n.endc\n"
     return [spicedeck::compose "isslume whole channel over a skew sweep, for the model bench" $body]
 }
 
@@ -85,7 +86,8 @@ if {[catch {
     puts $channel [model::parameter_lines $parameters]
     close $channel
 
-    # held outputs on transistors
+    # held outputs on transistors, once their logic is shown to have kept its cycles
+    set audit [edge_audit::bench_run [file join $folder model_channel.raw] [file join $folder model_channel.log]]
     set raw [rawfile::read [file join $folder model_channel.raw]]
     set samples [held::samples $raw v(seq_hold) v(adc) [expr {$vddd / 2}]]
     if {[llength $samples] != [llength $points]} {
@@ -117,6 +119,7 @@ if {[catch {
     fail $message
 }
 
+puts [join $audit \n]
 puts "model: held output in mV, full scale 400 mV at OUT (200 mV at INT)"
 puts "  coarse fine   skew_ns     model  transistors"
 foreach point $points a $modelHeld b $transistor {

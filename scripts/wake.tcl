@@ -3,7 +3,9 @@
 # command bench.
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here spicedeck.tcl]
+foreach library {spicedeck rawfile measure edge_audit} {
+    source [file join $here $library.tcl]
+}
 
 proc fail {message} {
     puts stderr "wake: $message"
@@ -30,12 +32,21 @@ if {[catch {
             # have leaked to ground
             append caseBody "\n.ic v(vddl)=0 v(xdut.xamp.sum)=0\n"
         }
-        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\n.endc\n"
+        set vectors [concat $vectors [edge_audit::vectors]]
+        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\nrusage everything\n.endc\n"
         lappend decks wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
     }
     spicedeck::run_all $decks
+    set audit {}
+    foreach {name parameters stop record vectors} $cases {
+        foreach line [edge_audit::bench_run [file join $env(SIGNOFF_DIR) $record] \
+                [file join $env(SIGNOFF_DIR) wake_$name.log]] {
+            lappend audit [regsub { = } $line "_$name = "]
+        }
+    }
     set output [exec tclsh [file join $here wake_post.tcl] $env(SIGNOFF_DIR) 2>@1]
 } message]} {
     fail $message
 }
+puts [join $audit \n]
 puts $output

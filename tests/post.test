@@ -5,6 +5,7 @@ set here [file dirname [file normalize [info script]]]
 set scripts [file join $here .. scripts]
 source [file join $here cases rawwriter.tcl]
 source [file join $here cases post_cases.tcl]
+source [file join $here cases audit_cases.tcl]
 set scratch [makeDirectory post_scratch]
 
 proc run_post {script folder {environment {}}} {
@@ -86,8 +87,9 @@ test channel-lifetime {held samples of a 15 ns decay give 15 ns} -body {
     set dark 0.302
     set early [expr {$dark + 0.2 * exp(-13.5 / 15.0)}]
     set late [expr {$dark + 0.2 * exp(-29.5 / 15.0)}]
-    postcase::write [file join $folder channel.raw] [postcase::held_series [list $dark $early $late]]
-    lassign [run_post channel_post.tcl $folder] status output
+    postcase::write [file join $folder channel.raw] [postcase::with_sequencer [postcase::held_series [list $dark $early $late]]]
+    postcase::run_log $folder
+    lassign [run_post channel_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [format %.2f [figure $output tau_ns]] [expr {[figure $output lifetime_err_pct] < 0.1}]
 } -result {0 15.00 1}
 
@@ -96,14 +98,16 @@ test channel-swapped {samples in the wrong order fail rather than give a lifetim
     set dark 0.302
     set early [expr {$dark + 0.2 * exp(-13.5 / 15.0)}]
     set late [expr {$dark + 0.2 * exp(-29.5 / 15.0)}]
-    postcase::write [file join $folder channel.raw] [postcase::held_series [list $dark $late $early]]
-    lindex [run_post channel_post.tcl $folder] 0
+    postcase::write [file join $folder channel.raw] [postcase::with_sequencer [postcase::held_series [list $dark $late $early]]]
+    postcase::run_log $folder
+    lindex [run_post channel_post.tcl $folder {SIGNOFF_VDDD 1.2}] 0
 } -result 1
 
 test channel-missing-sample {two samples instead of three fail} -body {
     set folder [fresh channel_short]
-    postcase::write [file join $folder channel.raw] [postcase::held_series {0.30 0.40}]
-    lassign [run_post channel_post.tcl $folder] status output
+    postcase::write [file join $folder channel.raw] [postcase::with_sequencer [postcase::held_series {0.30 0.40}]]
+    postcase::run_log $folder
+    lassign [run_post channel_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [string match {*expected 3 held samples*} $output]
 } -result {1 1}
 
@@ -112,9 +116,37 @@ test channel-garbled {a garbled raw file fails} -body {
     set channel [open [file join $folder channel.raw] w]
     puts $channel "Title: x\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\nNo. Points: 9\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nBinary:\n123"
     close $channel
-    lassign [run_post channel_post.tcl $folder] status output
+    postcase::run_log $folder
+    lassign [run_post channel_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [string match {*truncated*} $output]
 } -result {1 1}
+
+test channel-void {a run whose sequencer slipped a cycle prints no figure and fails} -body {
+    set folder [fresh channel_void]
+    set dark 0.302
+    set early [expr {$dark + 0.2 * exp(-13.5 / 15.0)}]
+    set late [expr {$dark + 0.2 * exp(-29.5 / 15.0)}]
+    lassign [postcase::with_sequencer [postcase::held_series [list $dark $early $late]]] times columns
+    set events [auditcase::shift_one [auditcase::schedule 11 {8 8 8 8}] hold fall [expr {911 + 308}] -1]
+    set slipped [auditcase::record $events {{0.0 0.0} {20.0e-9 0.0} {20.05e-9 1.2}} {{0.0 8}} [lindex $times end]]
+    set corners [lmap t [dict get $slipped data time] v [dict get $slipped data v(seq_hold_a)] {list $t $v}]
+    dict set columns v(seq_hold_a) [lmap t $times {auditcase::value_at $corners $t}]
+    postcase::write [file join $folder channel.raw] [list $times $columns]
+    postcase::run_log $folder
+    lassign [run_post channel_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
+    list $status [string match {*void*HOLD fall due at window 2*} $output] [string match {*tau_ns*} $output]
+} -result {1 1 0}
+
+test channel-warnings {a clean run prints the d_cosim warnings of its log} -body {
+    set folder [fresh channel_warnings]
+    set dark 0.302
+    set early [expr {$dark + 0.2 * exp(-13.5 / 15.0)}]
+    set late [expr {$dark + 0.2 * exp(-29.5 / 15.0)}]
+    postcase::write [file join $folder channel.raw] [postcase::with_sequencer [postcase::held_series [list $dark $early $late]]]
+    postcase::run_log $folder
+    lassign [run_post channel_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
+    list $status [figure $output cosim_warnings] [figure $output cosim_windows]
+} -result {0 1 2}
 
 # wake
 
@@ -168,8 +200,9 @@ test wake-too-few-samples {one sample after release is not enough to judge} -bod
 
 test typ-referred {the lit sample less the dark one, halved, is the signal at INT} -body {
     set folder [fresh typ]
-    postcase::write [file join $folder typ.raw] [postcase::held_series {0.302 0.502}]
-    lassign [run_post typ_post.tcl $folder] status output
+    postcase::write [file join $folder typ.raw] [postcase::with_sequencer [postcase::held_series {0.302 0.502}]]
+    postcase::run_log $folder
+    lassign [run_post typ_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [format %.1f [figure $output held_int_mv]] [format %.1f [figure $output held_out_mv]]
 } -result {0 100.0 502.0}
 
@@ -181,8 +214,9 @@ test typ-after-switch {the capacitor is read once the switch has opened, with it
             [list [expr {$start + 0.6e-6 + 100e-12}] [expr {$value + $kick}]]
         dict lappend edges v(seq_hold) [list [expr {$start + 0.5e-6}] 1.2] [list [expr {$start + 0.6e-6}] 0]
     }
-    postcase::write [file join $folder typ.raw] [postcase::record 2e-6 20e-9 $edges]
-    lassign [run_post typ_post.tcl $folder] status output
+    postcase::write [file join $folder typ.raw] [postcase::with_sequencer [postcase::record 2e-6 20e-9 $edges]]
+    postcase::run_log $folder
+    lassign [run_post typ_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [format %.1f [figure $output dark_out_mv]] [format %.1f [figure $output held_out_mv]]
 } -result {0 307.4 505.1}
 
@@ -190,15 +224,17 @@ test typ-hold-at-end {a HOLD fall within 1 ns of the end of the record fails} -b
     set folder [fresh typ_end]
     set edges [dict create v(adc) {0.3} v(seq_hold) {0}]
     dict lappend edges v(seq_hold) [list 0.5e-6 1.2] [list 0.6e-6 0] [list 1.5e-6 1.2] [list 1.9995e-6 0]
-    postcase::write [file join $folder typ.raw] [postcase::record 2e-6 20e-9 $edges]
-    lassign [run_post typ_post.tcl $folder] status output
+    postcase::write [file join $folder typ.raw] [postcase::with_sequencer [postcase::record 2e-6 20e-9 $edges]]
+    postcase::run_log $folder
+    lassign [run_post typ_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [string match {*outside*} $output]
 } -result {1 1}
 
 test typ-missing-window {one sample instead of two fails} -body {
     set folder [fresh typ_short]
-    postcase::write [file join $folder typ.raw] [postcase::held_series {0.302}]
-    lassign [run_post typ_post.tcl $folder] status output
+    postcase::write [file join $folder typ.raw] [postcase::with_sequencer [postcase::held_series {0.302}]]
+    postcase::run_log $folder
+    lassign [run_post typ_post.tcl $folder {SIGNOFF_VDDD 1.2}] status output
     list $status [string match {*expected 2 held samples*} $output]
 } -result {1 1}
 

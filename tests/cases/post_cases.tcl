@@ -110,3 +110,37 @@ proc postcase::write {path recordData} {
     set data [list $times {*}[dict values $columns]]
     rawwriter::write $path $names $data binary
 }
+
+# A record of the whole channel with the sequencer's outputs of a clean run
+# beside it (released at 20 ns, COARSE 8), for the edge audit of the post
+# scripts. The record is stretched to STOP if it is shorter.
+proc postcase::with_sequencer {recordData {stop 2.0e-6}} {
+    lassign $recordData times columns
+    if {[lindex $times end] < $stop} {
+        lappend times $stop
+        dict for {name values} $columns {
+            dict lappend columns $name [lindex $values end]
+        }
+    }
+    set stop [lindex $times end]
+    set park {{0.0 0.0} {20.0e-9 0.0} {20.05e-9 1.2}}
+    set sequencer [auditcase::record [auditcase::schedule 11 {8 8 8 8}] $park {{0.0 8}} $stop]
+    set seqTimes [dict get $sequencer data time]
+    set merged [lsort -real -unique [concat $times $seqTimes]]
+    set result [dict create]
+    dict for {name values} $columns {
+        set corners [lmap t $times v $values {list $t $v}]
+        dict set result $name [lmap t $merged {auditcase::value_at $corners $t}]
+    }
+    foreach name [lrange [dict get $sequencer names] 1 end] {
+        set corners [lmap t $seqTimes v [dict get $sequencer data $name] {list $t $v}]
+        dict set result $name [lmap t $merged {auditcase::value_at $corners $t}]
+    }
+    return [list $merged $result]
+}
+
+proc postcase::run_log {folder} {
+    set channel [open [file join $folder run.log] w]
+    puts $channel "Circuit: test case\nXSPICE time is behind vtime:\nXSPICE 1e-06\nCosim  1e-06"
+    close $channel
+}
