@@ -2,13 +2,9 @@
 * The macro drives seq_park_n. The deck drives seq_coarse_code and
 * seq_fine_code with the codes in volts (12 V for code 12) and supplies vddd
 * and vss. The buffers take the macro's logic rail vddl. seq_laser_l,
-* seq_hold_l and seq_ready_l go to the macro's isolation gates.
-
-* 500 MHz clock, event domain
-vseq_osc seq_osc 0 0
-aseq_clock seq_osc seq_clk seq_clock
-.model seq_clock d_osc cntl_array=[-1 1] freq_array=[500meg 500meg] duty_cycle=0.5
-+ init_phase=0 rise_delay=5p fall_delay=5p
+* seq_hold_l and seq_ready_l go to the macro's isolation gates. The 500 MHz
+* clock is made inside the logic's build (rtl/sequencer_cosim.sv), rising at
+* 1 ns and every 2 ns after.
 
 * COARSE and FINE_IN bits from the code nodes, whose voltage is the code
 .func seq_bit(code, weight) {floor((floor(code + 0.5) + 0.5) / weight)
@@ -36,7 +32,7 @@ aseq_inputs [seq_park_n seq_coarse6 seq_coarse5 seq_coarse4 seq_coarse3 seq_coar
 + rise_delay=50p fall_delay=50p
 
 * logic, Verilator build through d_cosim
-aseq_logic [seq_clk seq_park_n_d seq_coarse6_d seq_coarse5_d seq_coarse4_d
+aseq_logic [seq_park_n_d seq_coarse6_d seq_coarse5_d seq_coarse4_d
 + seq_coarse3_d seq_coarse2_d seq_coarse1_d seq_coarse0_d seq_fine_in4_d seq_fine_in3_d
 + seq_fine_in2_d seq_fine_in1_d seq_fine_in0_d]
 + [seq_laser_d seq_rst_d seq_az_d seq_gate_d seq_iso_d seq_hold_d seq_fine4_d seq_fine3_d

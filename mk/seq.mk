@@ -15,7 +15,8 @@ all: flow
 # d_cosim images
 # Whole-channel decks load the Verilator build. The Icarus shim reports a
 # 'time reversal' error each time ngspice rejects a timestep after the logic
-# has run, which voids the run; Verilator's shim keeps no time of its own.
+# has run, which voids the run. The wrapper makes its own clock, so the build
+# needs --timing (it must come ahead of the sources for vlnggen to see it).
 # --x-initial-edge gives the async resets the X-to-0 edge that an
 # event-driven simulator sees at start-up.
 rtl: build/rtl/sequencer_cosim.vvp build/rtl/sequencer_cosim.so
@@ -24,7 +25,7 @@ build/rtl/sequencer_cosim.so: $(SEQ_RTL) rtl/sequencer_cosim.sv
 	@rm -rf build/rtl/verilator
 	@mkdir -p build/rtl/verilator
 	cp rtl/sequencer_cosim.sv build/rtl/verilator/sequencer_cosim.v
-	cd build/rtl/verilator && ngspice -- vlnggen --x-initial-edge --top-module sequencer_cosim \
+	cd build/rtl/verilator && ngspice -- vlnggen --timing --x-initial-edge --top-module sequencer_cosim \
 		$(abspath $(SEQ_RTL)) sequencer_cosim.v < /dev/null > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
 	@test -f build/rtl/verilator/sequencer_cosim.so || { cat build/rtl/verilator/vlnggen.log; exit 1; }

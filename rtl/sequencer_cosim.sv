@@ -1,15 +1,23 @@
 `timescale 1ns / 1ps
 
-// d_cosim wrapper
-// in_bits: CLK, PARK_N, COARSE[6:0], FINE_IN[4:0] from bit 13 down
+// d_cosim wrapper with its own 500 MHz clock
+// in_bits: PARK_N, COARSE[6:0], FINE_IN[4:0] from bit 12 down
 // out_bits: LASER, RST, AZ, GATE, ISO, HOLD, FINE[4:0], READY from bit 11 down
+// The clock is made here rather than passed in from the event domain, so no
+// clock edge crosses d_cosim. d_cosim cannot take back a step that ngspice
+// rejects, and a clock edge passed in again after a rejected step was taken
+// as one more cycle. The clock rises at 1 ns and every 2 ns after.
 module sequencer_cosim (
-    input  wire [13:0] in_bits,
+    input  wire [12:0] in_bits,
     output wire [11:0] out_bits
 );
 
+    logic clock = 1'b0;
+
+    always #1 clock = ~clock;
+
     sequencer core (
-        .CLK(in_bits[13]),
+        .CLK(clock),
         .PARK_N(in_bits[12]),
         .COARSE(in_bits[11:5]),
         .FINE_IN(in_bits[4:0]),
