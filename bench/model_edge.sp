@@ -9,7 +9,9 @@ model edge: held output as the release steps across the laser's fall
 * sweep's point before the edge, so the photodiode takes a steady current
 * while the switch opens. A dark window ahead of each keeps the one before
 * from leaving its charge. HOLD falls 25 ns after the gate ends, so OUT has settled. The
-* first window, which starts from the operating point, is not used.
+* first window, which starts from the operating point, is not used. The reset
+* switch's channel current (M1 of the front end) gives the instant at which it
+* stops conducting in the windows where the laser stays on.
 
 .param window=110n release=25n
 .param fluor_peak=0
@@ -54,7 +56,8 @@ vfluor_enable fluor_enable 0 0
 
 .control
 set num_threads=1
+save v(adc) v(seq_hold) v(rst_g) v(laser_drive) v(out) @n.xfront.xm1.nsg13_lv_nmos[ids]
 tran 1n 1.43u
-write model_edge.raw v(adc) v(seq_hold) v(rst_g) v(laser_drive) v(out)
+write model_edge.raw v(adc) v(seq_hold) v(rst_g) v(laser_drive) v(out) @n.xfront.xm1.nsg13_lv_nmos[ids]
 .endc
 .end

@@ -6,7 +6,9 @@ model gain: held output against a known charge, with the window's own timing
 * sequencer's window, and ends 12 ns before the release, so it leaves only its
 * pedestal. The window that starts from the operating point has no other
 * light. In the next, 1.6 pC arrives on the photodiode's junction 20 ns after
-* the release, over 50 ns.
+* the release, over 50 ns, and in the two after that 0.6 pC and 2.2 pC. The
+* four held samples against OUT just before HOLD's fall give the ADC's
+* pedestal, with OUT driven by the amplifier into its own load.
 
 .param window=1u charge_current=32u
 
@@ -33,7 +35,9 @@ rseries pd_junction pd 200
 xpd_wire pd 0 cparasitic C=240f
 vcharge_shape charge_shape 0 pulse(0 1 333n 1n 1n 49n {window})
 ilaser pd_junction 0 pulse(0 1m 1.2n 100p 100p 300n {window})
-bcharge pd_junction 0 i = {charge_current} * min(1, floor(time / {window})) * v(charge_shape)
+vcharge_scale charge_scale 0 pwl(0 0 {window} 0 {window + 1n} 1 {2 * window} 1 {2 * window + 1n} 0.375
++ {3 * window} 0.375 {3 * window + 1n} 1.375)
+bcharge pd_junction 0 i = {charge_current} * v(charge_scale) * v(charge_shape)
 
 * window of COARSE 8: AZ falls at 288 ns, GATE 310 to 512 ns, RST at the
 * driver 313 to 513 ns, HOLD 416 to 616 ns, AZ rises at 618 ns, ISO 622 to 980 ns
@@ -67,7 +71,7 @@ xw_out out 0 cparasitic C=40f
 
 .control
 set num_threads=1
-tran 5n 2u
+tran 5n 4u
 write model_gain.raw v(adc) v(seq_hold) v(int) v(out) v(seq_az)
 .endc
 .end

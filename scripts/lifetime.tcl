@@ -214,11 +214,10 @@ if {[catch {
     set noiseDeck [spicedeck::compose "isslume read noise per sample at INT, an estimate from .noise in each phase" \
         "[spicedeck::body bench/noise.sp]\n.temp 85"]
 
-    puts "lifetime: block runs of the release path, gain, edge and ADC, and the noise deck"
-    spicedeck::run_all [list model_timing [dict get $decks model_timing] \
-        model_gain [dict get $decks model_gain]]
-    set logs [spicedeck::run_all [list model_edge [dict get $decks model_edge] noise $noiseDeck]]
-    spicedeck::run model_adc [dict get $decks model_adc]
+    puts "lifetime: block runs of the release path, gain and ADC pedestal, and edge, and the noise deck"
+    set logs [spicedeck::run_all [list model_timing [dict get $decks model_timing] \
+        model_gain [dict get $decks model_gain] noise $noiseDeck]]
+    spicedeck::run model_edge [dict get $decks model_edge]
     set parameters [model_run::parameters $folder]
     dict set parameters noise [noise_sigma [dict get $logs noise]]
 

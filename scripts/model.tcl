@@ -77,10 +77,12 @@ if {[catch {
     puts "model: whole channel over [llength $points] windows ($points) beside the edge block run"
     set logs [spicedeck::run_all [list model_channel [transistor_deck $points] \
         model_edge [dict get $decks model_edge]]]
-    puts "model: block runs of the gain and the ADC's pedestal"
-    spicedeck::run_all [list model_gain [dict get $decks model_gain] model_adc [dict get $decks model_adc]]
+    puts "model: block run of the gain and the ADC's pedestal"
+    spicedeck::run model_gain [dict get $decks model_gain]
 
     set parameters [model_run::parameters $folder]
+    set switchOff [model::switch_off [rawfile::read [file join $folder model_edge.raw]] $vddd \
+        $model_run::switchCurrent]
     set channel [open [file join $folder model.params] w]
     puts $channel "# isslume model parameters, corner $env(SIGNOFF_CORNER), from the model bench's block runs"
     puts $channel [model::parameter_lines $parameters]
@@ -131,4 +133,5 @@ foreach point $points a $modelHeld b $transistor {
 foreach line [model_run::figures $parameters] {
     puts [string map {model. {}} $line]
 }
+held::figure switch_off_ps [expr {$switchOff * 1e12}] %.1f
 held::figure err_pct_fs $error

@@ -64,7 +64,7 @@ proc model::timing {raw event vddd} {
 }
 
 # Dark offset, charge gain and settling from the gain run: a dark window and a
-# window with CHARGE, OUT read on the ADC's capacitor just before each fall of
+# window with CHARGE first (later windows are for the ADC's pedestal), OUT read on the ADC's capacitor just before each fall of
 # HOLD (the ADC's own pedestal is a parameter of its own), INT read at AZ's
 # fall and at the hold instant. Returns offset (dark level less VREF), c_total
 # (charge over INT's fall), gain (level change over INT's fall) and
@@ -73,14 +73,15 @@ proc model::gain {raw charge vref vddd} {
     set half [expr {$vddd / 2}]
     set times [rawfile::vector $raw time]
     set samples [levels_before $raw v(seq_hold) v(adc) $half]
-    if {[llength $samples] != 2} {
-        error "model: the gain run holds [llength $samples] samples, expected 2"
-    }
     set azFalls [measure::crossings $times [rawfile::vector $raw v(seq_az)] $half fall]
     set holdRises [measure::crossings $times [rawfile::vector $raw v(seq_hold)] $half rise]
-    if {[llength $azFalls] != 2 || [llength $holdRises] != 2} {
-        error "model: the gain run has [llength $azFalls] AZ falls and [llength $holdRises] HOLD rises, expected 2"
+    if {[llength $samples] < 2 || [llength $azFalls] != [llength $samples]
+            || [llength $holdRises] != [llength $samples]} {
+        error "model: the gain run has [llength $samples] samples, [llength $azFalls] AZ falls\
+            and [llength $holdRises] HOLD rises, expected 2 or more of each"
     }
+    set samples [lrange $samples 0 1]
+    set azFalls [lrange $azFalls 0 1]
     set int [rawfile::vector $raw v(int)]
     set falls {}
     foreach sample $samples azFall $azFalls {
@@ -165,11 +166,11 @@ proc model::det3 {m} {
     return [expr {$a * ($e * $i - $f * $h) - $b * ($d * $i - $f * $g) + $c * ($d * $h - $e * $g)}]
 }
 
-# Pedestal from the ADC run: OUT driven at a few levels, one HOLD pulse each.
-proc model::adc {raw vddd} {
+# Pedestal from a run that holds OUT at a few levels, one HOLD pulse each.
+proc model::adc {raw vddd {hold v(hold)}} {
     set half [expr {$vddd / 2}]
-    set levels [levels_before $raw v(hold) v(out) $half]
-    set samples [held::samples $raw v(hold) v(adc) $half]
+    set levels [levels_before $raw $hold v(out) $half]
+    set samples [held::samples $raw $hold v(adc) $half]
     if {[llength $levels] != [llength $samples]} {
         error "model: the ADC run gives [llength $levels] levels and [llength $samples] samples"
     }
@@ -242,6 +243,51 @@ proc model::edge_points {raw vddd} {
         error "model: the edge run has no window with the light off 2 ns before the release"
     }
     return [list [lsort -real -index 0 $points] $dark]
+}
+
+# Instant at which the reset switch stops conducting, after RST_G's mid fall:
+# in each window of the edge run whose laser stays on 0.15 ns or more past
+# RST_G's fall, the switch's channel current CURRENT falls to half the value it
+# carried 0.5 ns ahead of that fall. Returns the mean over those windows.
+proc model::switch_off {raw vddd current} {
+    variable laserCurrent
+    set half [expr {$vddd / 2}]
+    set times [rawfile::vector $raw time]
+    set values [rawfile::vector $raw $current]
+    set gates [measure::crossings $times [rawfile::vector $raw v(rst_g)] $half fall]
+    set lasers [measure::crossings $times [rawfile::vector $raw v(laser_drive)] 0.5 fall]
+    if {[llength $gates] != [llength $lasers] || [llength $gates] < 2} {
+        error "model: the edge run gives [llength $gates] RST_G falls and [llength $lasers] laser falls"
+    }
+    set delays {}
+    foreach gate [lrange $gates 1 end] laser [lrange $lasers 1 end] {
+        if {$gate - $laser > -0.15e-9} {
+            continue
+        }
+        set before [measure::at $times $values [expr {$gate - 0.5e-9}]]
+        if {$before < 0.5 * $laserCurrent || $before > 1.5 * $laserCurrent} {
+            error "model: the reset switch carries [format %.3g $before] A before its release with the laser on"
+        }
+        set off ""
+        foreach instant [measure::crossings $times $values [expr {$before / 2}] fall] {
+            if {$instant > $gate - 0.5e-9} {
+                set off $instant
+                break
+            }
+        }
+        if {$off eq "" || $off > $laser} {
+            error "model: the reset switch's current does not fall to half before the laser's fall at $laser"
+        }
+        lappend delays [expr {$off - $gate}]
+    }
+    if {[llength $delays] < 2} {
+        error "model: [llength $delays] windows with the laser on through the release, needs 2"
+    }
+    if {[tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays] > 10e-12} {
+        error "model: the reset switch stops conducting from [tcl::mathfunc::min {*}$delays]\
+            to [tcl::mathfunc::max {*}$delays] s after RST_G"
+    }
+    return [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
 }
 
 # Steady-current lead: with the laser on through the release and off at a

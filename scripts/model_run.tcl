@@ -8,6 +8,7 @@ namespace eval model_run {
     variable timingEvent 5e-9
     variable gainCharge 1.6e-12
     variable vref 0.3
+    variable switchCurrent {@n.xfront.xm1.nsg13_lv_nmos[ids]}
 }
 
 proc model_run::vddd {} {
@@ -24,7 +25,6 @@ proc model_run::block_decks {} {
         model_timing "model timing: release path over the 32 taps and the LASER pin path"
         model_gain "model gain: held output against a known charge"
         model_edge "model edge: held output as the release steps across the laser's fall"
-        model_adc "model adc: the ADC's sample against the level it tracks"
     } {
         lappend decks $name [spicedeck::compose $title [spicedeck::body bench/$name.sp]]
     }
@@ -43,7 +43,7 @@ proc model_run::parameters {folder} {
     lassign [model::edge_points [rawfile::read [file join $folder model_edge.raw]] $vddd] points dark
     lassign [model::edge_fit $points $dark $chargeGain] tauEdge gateOpen
     set lead [model::steady_lead $points $dark $chargeGain $tauEdge $gateOpen]
-    lassign [model::adc [rawfile::read [file join $folder model_adc.raw]] $vddd] pedestal slope curve
+    lassign [model::adc [rawfile::read [file join $folder model_gain.raw]] $vddd v(seq_hold)] pedestal slope curve
 
     set parameters [dict create \
         c_int [expr {[dict get $gain c_total] - 1.3e-12}] \

@@ -60,7 +60,7 @@ foreach pair [split $figures ,] {
         dict set values $name $value
     }
 }
-foreach name {dark_out_mv held_out_mv held_int_mv} {
+foreach name {dark_out_mv held_out_mv held_int_mv cosim_warnings cosim_windows} {
     if {![dict exists $values $name]} {
         puts stderr "typ: the run printed no $name\n$output"
         exit 1
@@ -71,3 +71,5 @@ puts "whole channel at typical, COARSE $skew, schematic"
 puts [format "held output at OUT       %8.2f mV" [dict get $values held_out_mv]]
 puts [format "dark output at OUT       %8.2f mV" [dict get $values dark_out_mv]]
 puts [format "held signal at INT       %8.2f mV  ((lit - dark) / 2)" [dict get $values held_int_mv]]
+puts [format "d_cosim warnings         %8d     (edge audit passed over %d windows)" \
+    [dict get $values cosim_warnings] [dict get $values cosim_windows]]

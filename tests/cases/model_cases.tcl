@@ -111,3 +111,51 @@ proc modelcase::edge_columns {windows vddd} {
     }
     return [list {time v(rst_g) v(laser_drive) v(seq_hold) v(out)} $columns]
 }
+
+# The edge run record of edge_columns with the reset switch's channel current:
+# 1 mA while the laser is on, falling linearly over 40 ps centred OFFS(window)
+# after RST_G's fall at 30 ns, and none in windows whose laser is off by then.
+proc modelcase::switch_columns {windows offsets vddd} {
+    lassign [edge_columns $windows $vddd] names columns
+    set times [lindex $columns 0]
+    set index 0
+    foreach window $windows offset $offsets {
+        set start [expr {$index * 100e-9 + 30e-9}]
+        lappend times [expr {$start + $offset - 20e-12}] [expr {$start + $offset + 20e-12}] \
+            [expr {$start - 0.5e-9}]
+        incr index
+    }
+    set times [lsort -real -unique $times]
+    set result [list $times]
+    foreach name [lrange $names 1 end] column [lrange $columns 1 end] {
+        set corners [lmap t [lindex $columns 0] v $column {list $t $v}]
+        set values {}
+        set previous [lindex $corners 0]
+        set cursor 0
+        foreach t $times {
+            while {$cursor < [llength $corners] - 1 && [lindex $corners [expr {$cursor + 1}] 0] < $t} {
+                incr cursor
+            }
+            lassign [lindex $corners $cursor] t0 v0
+            lassign [lindex $corners [expr {min($cursor + 1, [llength $corners] - 1)}]] t1 v1
+            lappend values [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v1}]
+        }
+        lappend result $values
+    }
+    set current {}
+    foreach t $times {
+        set window [expr {min(int($t / 100e-9), [llength $windows] - 1)}]
+        lassign [lindex $windows $window] skew level
+        set offset [lindex $offsets $window]
+        set phase [expr {$t - $window * 100e-9 - 30e-9 - $offset}]
+        if {$skew > 0 || $phase > 20e-12} {
+            lappend current 0.0
+        } elseif {$phase < -20e-12} {
+            lappend current 1e-3
+        } else {
+            lappend current [expr {1e-3 * (20e-12 - $phase) / 40e-12}]
+        }
+    }
+    lappend result $current
+    return [list [concat $names {{@n.xfront.xm1.nsg13_lv_nmos[ids]}}] $result]
+}
