@@ -43,7 +43,8 @@ proc transistor_deck {points} {
     # in all on this deck. It refuses the matrix that the tap mux's floating
     # nodes give at slow_cold's operating point, so every node gets 1 Tohm to
     # ground, which moves INT by nanovolts over a window.
-    set vectors [concat v(adc) v(seq_hold) [edge_audit::vectors]]
+    set vectors [concat v(adc) v(seq_hold) v(xdut.rst_g) v(laser_drive) $model_run::channelSwitchCurrent \
+        [edge_audit::vectors]]
     append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave $vectors\n"
     append body [format "tran 10n %.6g\n" $stop]
     append body "write model_channel.raw $vectors\nrusage everything\n.endc\n"
@@ -96,6 +97,7 @@ if {[catch {
         error "the transistor run holds [llength $samples] samples for [llength $points] points"
     }
     set transistor [lmap sample $samples {lindex $sample 1}]
+    set channelOff [model_run::channel_switch_off $raw $vddd]
     if {![regexp {Total analysis time \(seconds\) = (\S+)} [dict get $logs model_channel] -> seconds]} {
         error "the transistor sweep's log gives no analysis time"
     }
@@ -134,4 +136,8 @@ foreach line [model_run::figures $parameters] {
     puts [string map {model. {}} $line]
 }
 held::figure switch_off_ps [expr {$switchOff * 1e12}] %.1f
+foreach {window delay} $channelOff {
+    puts [format "model: transistor sweep window %d, reset switch off %.1f ps after RST_G's mid fall" \
+        $window [expr {$delay * 1e12}]]
+}
 held::figure err_pct_fs $error

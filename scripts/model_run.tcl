@@ -9,6 +9,40 @@ namespace eval model_run {
     variable gainCharge 1.6e-12
     variable vref 0.3
     variable switchCurrent {@n.xfront.xm1.nsg13_lv_nmos[ids]}
+    variable channelSwitchCurrent {@n.xdut.xfront.xm1.nsg13_lv_nmos[ids]}
+}
+
+# Switch-off instant after RST_G's mid fall in each window of the transistor
+# sweep whose laser is still on at the release: a list of window and delay.
+proc model_run::channel_switch_off {raw vddd} {
+    variable channelSwitchCurrent
+    set half [expr {$vddd / 2}]
+    set times [rawfile::vector $raw time]
+    set values [rawfile::vector $raw $channelSwitchCurrent]
+    set lasers [measure::crossings $times [rawfile::vector $raw v(laser_drive)] 0.5 fall]
+    set result {}
+    set window 0
+    foreach gate [measure::crossings $times [rawfile::vector $raw v(xdut.rst_g)] $half fall] {
+        incr window
+        set laser ""
+        foreach instant $lasers {
+            if {$instant > $gate - 5e-9} {
+                set laser $instant
+                break
+            }
+        }
+        if {$laser eq "" || $laser - $gate < 0.1e-9} {
+            continue
+        }
+        set before [measure::at $times $values [expr {$gate - 0.5e-9}]]
+        foreach instant [measure::crossings $times $values [expr {$before / 2}] fall] {
+            if {$instant > $gate - 0.5e-9} {
+                lappend result $window [expr {$instant - $gate}]
+                break
+            }
+        }
+    }
+    return $result
 }
 
 proc model_run::vddd {} {
