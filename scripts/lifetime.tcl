@@ -239,6 +239,7 @@ puts "  skew_ns   held_mv (averaged, dark [format %.3f [expr {$darkLevel * 1e3}]
 foreach skew $skews value $lit {
     puts [format "  %7.3f  %8.3f" [expr {$skew * 1e9}] [expr {$value * 1e3}]]
 }
+puts "note: the lifetime comes from the real-number model with parameters from this bench's block runs at $env(SIGNOFF_CORNER), and its read noise is the noise deck's .noise estimate at 85 C"
 held::figure noise_uv [expr {[dict get $parameters noise] * 1e6}]
 held::figure tau_ns [expr {$tau * 1e9}]
 held::figure err_pct [expr {100.0 * abs($tau - $lifetime) / $lifetime}]

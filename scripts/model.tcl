@@ -124,6 +124,7 @@ if {[catch {
 }
 
 puts [join $audit \n]
+puts "note: the model's figures come from the real-number model with parameters from this bench's block runs at $env(SIGNOFF_CORNER); the transistor figures from the whole channel with the extracted amplifier and the other blocks from schematic"
 puts "model: held output in mV, full scale 400 mV at OUT (200 mV at INT)"
 puts "  coarse fine   skew_ns     model  transistors"
 foreach point $points a $modelHeld b $transistor {
