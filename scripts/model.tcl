@@ -43,8 +43,8 @@ proc transistor_deck {points} {
     # in all on this deck. It refuses the matrix that the tap mux's floating
     # nodes give at slow_cold's operating point, so every node gets 1 Tohm to
     # ground, which moves INT by nanovolts over a window.
-    set vectors [concat v(adc) v(seq_hold) v(xdut.rst_g) v(laser_drive) $model_run::channelSwitchCurrent \
-        [edge_audit::vectors]]
+    set vectors [concat v(adc) v(seq_hold) v(xdut.rst_g) v(laser_drive) \
+        {@n.xdut.xfront.xm1.nsg13_lv_nmos[ids]} [edge_audit::vectors]]
     append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave $vectors\n"
     append body [format "tran 10n %.6g\n" $stop]
     append body "write model_channel.raw $vectors\nrusage everything\n.endc\n"

@@ -8,8 +8,10 @@ namespace eval model_run {
     variable timingEvent 5e-9
     variable gainCharge 1.6e-12
     variable vref 0.3
-    variable switchCurrent {@n.xfront.xm1.nsg13_lv_nmos[ids]}
-    variable channelSwitchCurrent {@n.xdut.xfront.xm1.nsg13_lv_nmos[ids]}
+    # the reset switch's channel current, as ngspice names the saved
+    # @n.xfront.xm1.nsg13_lv_nmos[ids] in a raw file
+    variable switchCurrent {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
+    variable channelSwitchCurrent {i(@n.xdut.xfront.xm1.nsg13_lv_nmos[ids])}
 }
 
 # Switch-off instant after RST_G's mid fall in each window of the transistor

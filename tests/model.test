@@ -261,21 +261,21 @@ test switch-off-known {the switch's current halves 30 ps ahead of RST_G's mid fa
     lassign [modelcase::switch_columns $switchWindows {0 -30e-12 0 0 -30e-12 -30e-12} 1.2] names columns
     set path [file join $scratch switch.raw]
     rawwriter::write $path $names $columns
-    format %.1f [expr {1e12 * [model::switch_off [rawfile::read $path] 1.2 {@n.xfront.xm1.nsg13_lv_nmos[ids]}]}]
+    format %.1f [expr {1e12 * [model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}]}]
 } -result -30.0
 
 test switch-off-late {a switch that opens 25 ps after RST_G's mid fall reads positive} -body {
     lassign [modelcase::switch_columns $switchWindows {0 25e-12 0 0 25e-12 25e-12} 1.2] names columns
     set path [file join $scratch switch_late.raw]
     rawwriter::write $path $names $columns
-    format %.1f [expr {1e12 * [model::switch_off [rawfile::read $path] 1.2 {@n.xfront.xm1.nsg13_lv_nmos[ids]}]}]
+    format %.1f [expr {1e12 * [model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}]}]
 } -result 25.0
 
 test switch-off-spread {windows that disagree by 20 ps fail} -body {
     lassign [modelcase::switch_columns $switchWindows {0 -40e-12 0 0 -20e-12 -30e-12} 1.2] names columns
     set path [file join $scratch switch_spread.raw]
     rawwriter::write $path $names $columns
-    model::switch_off [rawfile::read $path] 1.2 {@n.xfront.xm1.nsg13_lv_nmos[ids]}
+    model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
 } -returnCodes error -match glob -result {*stops conducting from*}
 
 test switch-off-no-light {a run without windows lit through the release fails} -body {
@@ -283,14 +283,14 @@ test switch-off-no-light {a run without windows lit through the release fails} -
     lassign [modelcase::switch_columns $windows {0 0 0 0} 1.2] names columns
     set path [file join $scratch switch_dark.raw]
     rawwriter::write $path $names $columns
-    model::switch_off [rawfile::read $path] 1.2 {@n.xfront.xm1.nsg13_lv_nmos[ids]}
+    model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
 } -returnCodes error -match glob -result {*0 windows with the laser on*}
 
 test switch-off-missing {a record without the switch's current fails} -body {
     lassign [modelcase::edge_columns $switchWindows 1.2] names columns
     set path [file join $scratch switch_missing.raw]
     rawwriter::write $path $names $columns
-    model::switch_off [rawfile::read $path] 1.2 {@n.xfront.xm1.nsg13_lv_nmos[ids]}
+    model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
 } -returnCodes error -match glob -result {*no vector*}
 
 removeDirectory model_scratch

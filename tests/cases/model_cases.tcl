@@ -157,5 +157,5 @@ proc modelcase::switch_columns {windows offsets vddd} {
         }
     }
     lappend result $current
-    return [list [concat $names {{@n.xfront.xm1.nsg13_lv_nmos[ids]}}] $result]
+    return [list [concat $names {{i(@n.xfront.xm1.nsg13_lv_nmos[ids])}}] $result]
 }
