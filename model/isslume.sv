@@ -63,6 +63,15 @@ module isslume_model (
     logic reset_on;
     logic isolate_on;
 
+    // switch states and AZ as they were since t_last
+    // An event handler may run before the continuous assignments of its own
+    // time step have settled, so each interval is integrated with the states
+    // taken at its start rather than with the present ones.
+    logic reset_was = 1'b1;
+    logic isolate_was = 1'b1;
+    logic az_was = 1'b1;
+    logic pwrdn_was = 1'b0;
+
     function automatic real gain();
         return ratio * (1.0 - gain_error);
     endfunction
@@ -176,18 +185,18 @@ module isslume_model (
         dt = now - t_last;
         current = 0.5 * (i_last + photocurrent);
         if (dt > 0.0) begin
-            if (PWRDN) begin
+            if (pwrdn_was) begin
                 v_pd = vrst;
                 v_int = vrst;
                 q_pd = 0.0;
-            end else if (reset_on) begin
+            end else if (reset_was) begin
                 // the photocurrent's deficit behind the reset switch
                 decay = $exp(-dt / tau_edge);
                 q_pd = q_pd * decay + current * tau_edge * (1.0 - decay);
                 v_pd = vrst - q_pd / c_pd;
-                if (isolate_on)
+                if (isolate_was)
                     v_int = vrst;
-            end else if (isolate_on) begin
+            end else if (isolate_was) begin
                 v_int = v_int - current * dt / (c_pd + c_int);
                 v_pd = v_int;
             end else
@@ -197,15 +206,19 @@ module isslume_model (
         i_last = photocurrent;
         t_last = now;
         int_node = v_int;
+        reset_was = reset_on;
+        isolate_was = isolate_on;
+        az_was = AZ;
+        pwrdn_was = PWRDN;
     endtask
 
     // OUT follows its target with the amplifier's settling time constant
     task automatic settle(input real dt);
         real target;
-        if (PWRDN)
+        if (pwrdn_was)
             out = 0.0;
         else begin
-            target = AZ ? vcm : vref + offset + gain() * (v_int_az - v_int);
+            target = az_was ? vcm : vref + offset + gain() * (v_int_az - v_int);
             out = target + (out - target) * $exp(-dt / tau_settle);
         end
     endtask
@@ -228,8 +241,8 @@ module isslume_model (
         end
     end
 
-    // hold instant: the isolate switch opens and INT keeps its charge alone
-    always @(negedge isolate_on) advance();
+    // every switch change ends an interval, the hold instant among them
+    always @(reset_on or isolate_on) advance();
 
     always @(posedge reset_on) begin
         advance();
