@@ -31,6 +31,7 @@ module isslume_model (
     // reset switch and timing
     real tau_edge = 253e-12;
     real gate_open = -87.4e-12;
+    real deficit_scale = 1.0;
     real steady_lead = -37.8e-12;
     real seq_output = 93.4e-12;
     real insertion = 808e-12;
@@ -88,6 +89,7 @@ module isslume_model (
         else if (name == "c_adc") c_adc = value;
         else if (name == "tau_edge") tau_edge = value;
         else if (name == "gate_open") gate_open = value;
+        else if (name == "deficit_scale") deficit_scale = value;
         else if (name == "steady_lead") steady_lead = value;
         else if (name == "pedestal") pedestal = value;
         else if (name == "pedestal_slope") pedestal_slope = value;
@@ -134,7 +136,7 @@ module isslume_model (
             $fclose(file);
         end
         names = '{"vrst", "vref", "vcm", "c_pd", "c_int", "c_out", "c_adc", "tau_edge",
-                  "gate_open", "steady_lead", "seq_output", "insertion", "ratio", "gain_error",
+                  "gate_open", "deficit_scale", "steady_lead", "seq_output", "insertion", "ratio", "gain_error",
                   "offset", "tau_settle", "pedestal", "pedestal_slope", "pedestal_curve", "noise"};
         foreach (names[index])
             if ($value$plusargs({names[index], "=%f"}, value))
@@ -227,13 +229,16 @@ module isslume_model (
     always #1 advance();
 
     // release: PD's charge shares with INT's
-    // A current that still flows while the switch opens leaves a charge that
-    // differs from the one-pole switch's by steady_lead times the current, as
-    // the edge run measures with the laser on through the release.
+    // The switch opens where its current stops in the edge run, and the
+    // one-pole deficit left then is scaled by deficit_scale to the one that the
+    // edge run's fit gives. A current that still flows while the switch opens
+    // leaves a charge that differs from the one-pole switch's by steady_lead
+    // times the current, as the edge run measures with the laser on through
+    // the release.
     always @(negedge rst_delayed) begin
         advance();
         if (!PWRDN)
-            v_pd = v_pd - photocurrent * steady_lead / c_pd;
+            v_pd = v_pd - ((deficit_scale - 1.0) * q_pd + photocurrent * steady_lead) / c_pd;
         if (!PWRDN && (ISO || GATE)) begin
             v_int = (c_pd * v_pd + c_int * v_int) / (c_pd + c_int);
             v_pd = v_int;

@@ -291,14 +291,15 @@ proc model::switch_off {raw vddd current} {
 }
 
 # Steady-current lead: with the laser on through the release and off at a
-# skew of -S, a one-pole switch that opens at gate_open after RST_G holds the
-# charge I (S + tau - gate_open); the transistors hold I (S + L). Returns
-# L - (tau - gate_open), the lead that the model adds for the current flowing
+# skew of -S, a one-pole switch that opens at gate_open after RST_G, with its
+# deficit scaled by SCALE, holds the charge I (S + SCALE tau - gate_open); the
+# transistors hold I (S + L). Returns L - (SCALE tau - gate_open), the lead
+# that the model adds for the current flowing
 # when its switch opens, averaged over the points at skews of -0.15 ns or
 # less. The lead grows with S, since the photodiode swings further before the
 # isolate switch joins it to INT, so the run keeps S near the sweep's point
 # before the edge.
-proc model::steady_lead {points dark chargeGain tau gateOpen} {
+proc model::steady_lead {points dark chargeGain tau gateOpen {scale 1.0}} {
     variable laserCurrent
     set leads {}
     foreach point $points {
@@ -310,7 +311,7 @@ proc model::steady_lead {points dark chargeGain tau gateOpen} {
             continue
         }
         set charge [expr {($value - $dark) / $chargeGain}]
-        lappend leads [expr {$charge / $laserCurrent + $skew - ($tau - $gateOpen)}]
+        lappend leads [expr {$charge / $laserCurrent + $skew - ($scale * $tau - $gateOpen)}]
     }
     if {[llength $leads] < 2} {
         error "model: [llength $leads] points with the laser on through the release, needs 2"

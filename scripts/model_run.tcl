@@ -72,19 +72,27 @@ proc model_run::parameters {folder} {
     variable timingEvent
     variable gainCharge
     variable vref
+    variable switchCurrent
     set vddd [vddd]
     set timing [model::timing [rawfile::read [file join $folder model_timing.raw]] $timingEvent $vddd]
     set gain [model::gain [rawfile::read [file join $folder model_gain.raw]] $gainCharge $vref $vddd]
     set chargeGain [expr {[dict get $gain gain] / [dict get $gain c_total]}]
-    lassign [model::edge_points [rawfile::read [file join $folder model_edge.raw]] $vddd] points dark
-    lassign [model::edge_fit $points $dark $chargeGain] tauEdge gateOpen
-    set lead [model::steady_lead $points $dark $chargeGain $tauEdge $gateOpen]
+    set edge [rawfile::read [file join $folder model_edge.raw]]
+    lassign [model::edge_points $edge $vddd] points dark
+    lassign [model::edge_fit $points $dark $chargeGain] tauEdge fitOpen
+
+    # The switch opens where its current stops, and the deficit that the fit's
+    # one pole leaves at that instant is scaled to the one the fit found.
+    set gateOpen [model::switch_off $edge $vddd $switchCurrent]
+    set scale [expr {exp(($gateOpen - $fitOpen) / $tauEdge)}]
+    set lead [model::steady_lead $points $dark $chargeGain $tauEdge $gateOpen $scale]
     lassign [model::adc [rawfile::read [file join $folder model_gain.raw]] $vddd v(seq_hold)] pedestal slope curve
 
     set parameters [dict create \
         c_int [expr {[dict get $gain c_total] - 1.3e-12}] \
         tau_edge $tauEdge \
         gate_open $gateOpen \
+        deficit_scale $scale \
         steady_lead $lead \
         seq_output [dict get $timing seq_output] \
         insertion [dict get $timing insertion] \
@@ -119,6 +127,7 @@ proc model_run::figures {parameters} {
         tau_settle_ns [expr {1e9 * [dict get $parameters tau_settle]}] %.3f \
         tau_edge_ps [expr {1e12 * [dict get $parameters tau_edge]}] %.1f \
         gate_open_ps [expr {1e12 * [dict get $parameters gate_open]}] %.1f \
+        deficit_scale [dict get $parameters deficit_scale] %.4f \
         steady_lead_ps [expr {1e12 * [dict get $parameters steady_lead]}] %.1f \
         pedestal_mv [expr {1e3 * [dict get $parameters pedestal]}] %.3f \
         pedestal_slope_pct [expr {100.0 * [dict get $parameters pedestal_slope]}] %.3f \
