@@ -33,7 +33,7 @@ vfluor_enable fluor_enable 0 1
 .control
 set num_threads=1
 save i(vdda_src) i(vddd_src) i(viref_meter) v(seq_laser) v(seq_laser_a) v(seq_rst_a) v(seq_az_a) v(seq_gate_a) v(seq_iso_a) v(seq_hold_a) v(seq_ready_a) v(seq_park_n) v(seq_coarse_code)
-tran 10n 2.9u
+tran 1n 2.9u
 write active.raw v(seq_laser_a) v(seq_rst_a) v(seq_az_a) v(seq_gate_a) v(seq_iso_a) v(seq_hold_a) v(seq_ready_a) v(seq_park_n) v(seq_coarse_code)
 meas tran window_start when v(seq_laser)=0.6 rise=1
 meas tran window_end when v(seq_laser)=0.6 rise=3

@@ -42,7 +42,7 @@ vfluor_enable fluor_enable 0 pwl(0 0 {first_window + 0.7u} 0 {first_window + 0.7
 .control
 set num_threads=1
 save v(adc) v(seq_hold) v(seq_laser_a) v(seq_rst_a) v(seq_az_a) v(seq_gate_a) v(seq_iso_a) v(seq_hold_a) v(seq_ready_a) v(seq_park_n) v(seq_coarse_code)
-tran 10n 3.5u
+tran 1n 3.5u
 write channel.raw v(adc) v(seq_hold) v(seq_laser_a) v(seq_rst_a) v(seq_az_a) v(seq_gate_a) v(seq_iso_a) v(seq_hold_a) v(seq_ready_a) v(seq_park_n) v(seq_coarse_code)
 rusage everything
 .endc

@@ -21,7 +21,7 @@ if {[catch {
     set decks {}
     foreach tolerance {1e-3 1e-4} {
         set caseBody [regsub -line {^\.option reltol=1e-3$} $body ".option reltol=$tolerance"]
-        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 10n $stop\n"
+        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\n"
         append caseBody "write accuracy_$tolerance.raw $vectors\n.endc\n"
         lappend decks accuracy_$tolerance \
             [spicedeck::compose "isslume channel, first two windows at reltol $tolerance" $caseBody]

@@ -33,7 +33,7 @@ if {[catch {
             append caseBody "\n.ic v(vddl)=0 v(xdut.xamp.sum)=0\n"
         }
         set vectors [concat $vectors [edge_audit::vectors]]
-        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 10n $stop\nwrite $record $vectors\nrusage everything\n.endc\n"
+        append caseBody "\n.control\nset num_threads=1\nsave $vectors\ntran 1n $stop\nwrite $record $vectors\nrusage everything\n.endc\n"
         lappend decks wake_$name [spicedeck::compose "isslume wake-up, case $name" $caseBody]
     }
     spicedeck::run_all $decks
