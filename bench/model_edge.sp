@@ -5,7 +5,7 @@ model edge: held output as the release steps across the laser's fall
 * in the one before, from just before RST_G's fall onwards. In windows 9 and 11
 * it falls 3.5 ns before RST_G, which gives the level without the edge's
 * charge but with the laser's own pedestal. In windows 10 and 12 the laser
-* stays on through the release and falls 0.2 to 0.3 ns after RST_G, near the
+* stays on through the release and falls 0.13 to 0.21 ns after RST_G, as at the
 * sweep's point before the edge, so the photodiode takes a steady current
 * while the switch opens. A dark window ahead of each keeps the one before
 * from leaving its charge. HOLD falls 25 ns after the gate ends, so OUT has settled. The
@@ -48,7 +48,7 @@ xbuf_az seq_az az_source vddd 0 sg13g2_buf_2
 blaser laser_drive 0 v = min(1, max(0, (time - floor(time / window) * window - 5n) / 100p))
 + * min(1, max(0, (release - (time - floor(time / window) * window)
 + + (floor(time / window) < 9 ? 0.15n - floor(time / window) * 100p
-+ : (floor(floor(time / window) / 2) * 2 == floor(time / window) ? 0.52n : -3.65n))) / 100p))
++ : (floor(floor(time / window) / 2) * 2 == floor(time / window) ? 0.46n : -3.65n))) / 100p))
 vlaser_enable laser_enable 0 1
 vfluor_enable fluor_enable 0 0
 

@@ -246,7 +246,7 @@ proc model::edge_points {raw vddd} {
 }
 
 # Instant at which the reset switch stops conducting, after RST_G's mid fall:
-# in each window of the edge run whose laser stays on 0.15 ns or more past
+# in each window of the edge run whose laser stays on 0.1 ns or more past
 # RST_G's fall, the switch's channel current CURRENT falls to half the value it
 # carried 0.5 ns ahead of that fall. Returns the mean over those windows.
 proc model::switch_off {raw vddd current} {
@@ -261,7 +261,7 @@ proc model::switch_off {raw vddd current} {
     }
     set delays {}
     foreach gate [lrange $gates 1 end] laser [lrange $lasers 1 end] {
-        if {$gate - $laser > -0.15e-9} {
+        if {$gate - $laser > -0.1e-9} {
             continue
         }
         set before [measure::at $times $values [expr {$gate - 0.5e-9}]]
@@ -295,7 +295,7 @@ proc model::switch_off {raw vddd current} {
 # deficit scaled by SCALE, holds the charge I (S + SCALE tau - gate_open); the
 # transistors hold I (S + L). Returns L - (SCALE tau - gate_open), the lead
 # that the model adds for the current flowing
-# when its switch opens, averaged over the points at skews of -0.15 ns or
+# when its switch opens, averaged over the points at skews of -0.1 ns or
 # less. The lead grows with S, since the photodiode swings further before the
 # isolate switch joins it to INT, so the run keeps S near the sweep's point
 # before the edge.
@@ -307,7 +307,7 @@ proc model::steady_lead {points dark chargeGain tau gateOpen {scale 1.0}} {
         if {![string is double -strict $skew] || ![string is double -strict $value]} {
             error "model: '$point' is not a point"
         }
-        if {$skew > -0.15e-9} {
+        if {$skew > -0.1e-9} {
             continue
         }
         set charge [expr {($value - $dark) / $chargeGain}]
