@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set scripts [file join $here .. scripts]
-foreach library {rawfile measure held model_lib} {
+foreach library {rawfile measure held model_lib model_run} {
     source [file join $scripts $library.tcl]
 }
 source [file join $here cases rawwriter.tcl]
@@ -292,5 +292,15 @@ test switch-off-missing {a record without the switch's current fails} -body {
     rawwriter::write $path $names $columns
     model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
 } -returnCodes error -match glob -result {*no vector*}
+
+test channel-switch-off {the sweep's windows lit through the release give their switch-off instants} -body {
+    lassign [modelcase::switch_columns $switchWindows {0 -30e-12 0 0 -20e-12 -40e-12} 1.2] names columns
+    set names [string map {v(rst_g) v(xdut.rst_g) @n.xfront @n.xdut.xfront} $names]
+    set path [file join $scratch channel_switch.raw]
+    rawwriter::write $path $names $columns
+    lmap {window delay} [model_run::channel_switch_off [rawfile::read $path] 1.2] {
+        format "%d %.1f" $window [expr {$delay * 1e12}]
+    }
+} -result {{2 -30.0} {5 -20.0} {6 -40.0}}
 
 removeDirectory model_scratch
