@@ -555,3 +555,54 @@ KLU, which saves about 15 % of the transistor sweep's analysis time, rejected
 the singular matrix that the tap mux's floating nodes give at slow_cold. The
 model bench's channel deck now shunts every node with 1 Tohm (rshunt), which
 moves INT by nanovolts.
+
+Sequencer co-simulation: cycles gained after rejected steps
+------------------------------------------------------------
+
+With the 500 MHz clock made by a d_osc in the event domain, every clock edge
+was an input event of d_cosim, and the analog steps of the whole-channel
+decks (up to about 100 ns between the sequencer's edges in the model bench's
+sweep) spanned many of them. d_cosim runs the logic through the edges of a
+step before ngspice has accepted it and cannot take them back. After a
+rejected step the edges were passed in again, and the logic took some of them
+as new cycles. The log showed "XSPICE time is behind vtime", but nothing
+checked the edges. On the model bench's sweep at fast_hot the first and
+third windows came out 499 cycles long and every later edge early, so the
+third window was held as if at COARSE 2 (686.5 mV against the model's
+509.7 mV). The channel deck at the three corners and the sweep at typical
+were clean. An output delay of 100 ps or 500 ps did not cure it.
+
+The clock is now made inside the Verilator build (rtl/sequencer_cosim.sv,
+built with --timing), so no clock edge crosses d_cosim. Verilator keeps its
+own time, and a step that ngspice rejects sends the logic's time back without
+running any edge again. The warnings remain (6 to 9 a run), so every
+co-simulated run now passes an edge audit (scripts/edge_audit.tcl), which
+compares each of the sequencer's edges with the cycle that the RTL's levels
+function gives it, and a run that fails is void.
+
+The set-ups tried, each judged by the audit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set-up
+     - Audit
+   * - d_osc clock, output delay 20 ps (as landed)
+     - void: model sweep at fast_hot, 8 warnings, two windows of 499 cycles; channel clean at the three corners (2, 6 and 8 warnings)
+   * - clock inside the Verilator build, output delay 20 ps
+     - clean: model sweep at the three corners (8, 8 and 9 warnings), channel at the three corners (6, 6 and 8)
+   * - the same with a 10 ns .tran step on the whole-channel decks
+     - clean on the channel at fast_hot, but its late held sample moved by 0.7 mV and the run took no less CPU time, so the decks stay at 1 ns
+
+Model: release snapped to the previous event
+--------------------------------------------
+
+The model integrated each interval with the switch states of its end, so the
+interval that ended at the reset switch's opening was integrated as if the
+switch had been open all along. The release fell back to the previous event,
+which while the fluorescence glows is the light module's 0.1 ns step, and
+held output near the gate edge moved in steps of 18 mV (100 ps of the
+laser's 1 mA). Each interval is now integrated with the states taken at its
+start, and every switch change ends an interval. On the records of the model
+bench's fast_hot run (clock inside the logic), the agreement went from
+4.666 % to 0.365 % of full scale with no other change.

@@ -74,6 +74,11 @@ if {[catch {
         - [dict get $timing laser_pin] - $model::driverDelay - $model::laserEdge / 2}]
     set points [model::sweep_points $edgeTargets $coarseSteps $lead [dict get $timing fine]]
 
+    # The edge points go second and third: the first window after the wake
+    # count held 9 mV more than the model at typical, and a point away from
+    # the edge shows whether that belongs to the window or to the edge.
+    set points [concat [lrange $points 2 2] [lrange $points 0 1] [lrange $points 3 end]]
+
     # whole channel beside the edge run, then the gain run
     puts "model: whole channel over [llength $points] windows ($points) beside the edge block run"
     set logs [spicedeck::run_all [list model_channel [transistor_deck $points] \
