@@ -590,7 +590,7 @@ The set-ups tried, each judged by the audit:
    * - d_osc clock, output delay 20 ps (as landed)
      - void: model sweep at fast_hot, 8 warnings, two windows of 499 cycles; channel clean at the three corners (2, 6 and 8 warnings)
    * - clock inside the Verilator build, output delay 20 ps
-     - clean: model sweep at the three corners (8, 8 and 9 warnings), channel at the three corners (6, 6 and 8)
+     - clean at typical, slow_cold and fast_hot: model sweep (8 or 10, 9 and 8 warnings), channel (6, 8 and 2), active (3, 2 and 2), wake's three cases (2 to 3 each, WAKESLOW and WAKEFAST), seq_cosim (0 at each); typ (3) and accuracy (4 and 7) at typical
    * - the same with a 10 ns .tran step on the whole-channel decks
      - clean on the channel at fast_hot, but its late held sample moved by 0.7 mV and the run took no less CPU time, so the decks stay at 1 ns
 
@@ -606,3 +606,23 @@ laser's 1 mA). Each interval is now integrated with the states taken at its
 start, and every switch change ends an interval. On the records of the model
 bench's fast_hot run (clock inside the logic), the agreement went from
 4.666 % to 0.365 % of full scale with no other change.
+
+Model: held output before the gate edge
+---------------------------------------
+
+With the release no longer snapping to the last event, the model still held
+less than the transistors at the sweep's point before the edge (laser on
+through the release): 7.6 mV at typical and 2.4 mV at slow_cold, against
+1.2 mV at fast_hot. The model takes that point's charge from the edge run's
+windows lit through the release. The reset switch stops conducting at the
+same instant after RST_G's mid fall in the edge run and in the channel
+(27.4 ps and 27.0 ps ahead of it at typical, 40.9 ps and 40.7 ps at
+slow_cold), and the channel's RST_G and laser drive fall within 3 ps of the
+model's times at typical, so neither the release instant nor the timing
+explains it. Moving the edge run's lit windows to the sweep's own skew
+(0.21 ns at typical instead of 0.27 ns) left their charge unchanged, and
+putting the point in the second window instead of the first took 1.5 mV off
+the difference. The cause is not found. The model's release is now the
+instant at which the switch's current falls to half in the edge run, with the
+one-pole deficit scaled to the fit, which brought slow_cold from 4.9 % to
+1.44 % of full scale.

@@ -74,9 +74,9 @@ if {[catch {
         - [dict get $timing laser_pin] - $model::driverDelay - $model::laserEdge / 2}]
     set points [model::sweep_points $edgeTargets $coarseSteps $lead [dict get $timing fine]]
 
-    # The edge points go second and third: the first window after the wake
-    # count held 9 mV more than the model at typical, and a point away from
-    # the edge shows whether that belongs to the window or to the edge.
+    # The edge points go second and third, since at typical the point before
+    # the edge held 1.5 mV more in the first window after the wake count than
+    # in the second.
     set points [concat [lrange $points 2 2] [lrange $points 0 1] [lrange $points 3 end]]
 
     # whole channel beside the edge run, then the gain run
