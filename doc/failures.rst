@@ -590,7 +590,7 @@ The set-ups tried, each judged by the audit:
    * - d_osc clock, output delay 20 ps (as landed)
      - void: model sweep at fast_hot, 8 warnings, two windows of 499 cycles; channel clean at the three corners (2, 6 and 8 warnings)
    * - clock inside the Verilator build, output delay 20 ps
-     - clean at typical, slow_cold and fast_hot: model sweep (8 or 10, 9 and 8 warnings), channel (6, 8 and 2), active (3, 2 and 2), wake's three cases (2 to 3, 2 to 6 and 2 to 5), seq_cosim (0 at each); typ (3) and accuracy (4 and 7) at typical
+     - clean at typical, slow_cold and fast_hot: model sweep (8 to 10 warnings), channel (6, 8 and 2), active (3, 2 and 2), wake's three cases (2 to 3, 2 to 6 and 2 to 5), seq_cosim (0 at each); typ (3) and accuracy (4 and 7) at typical
    * - the same with a 10 ns .tran step on the whole-channel decks
      - clean on the channel at fast_hot, but its late held sample moved by 0.7 mV and the run took no less CPU time, so the decks stay at 1 ns
 
