@@ -555,3 +555,74 @@ KLU, which saves about 15 % of the transistor sweep's analysis time, rejected
 the singular matrix that the tap mux's floating nodes give at slow_cold. The
 model bench's channel deck now shunts every node with 1 Tohm (rshunt), which
 moves INT by nanovolts.
+
+Sequencer co-simulation: cycles gained after rejected steps
+------------------------------------------------------------
+
+With the 500 MHz clock made by a d_osc in the event domain, every clock edge
+was an input event of d_cosim, and the analog steps of the whole-channel
+decks (up to about 100 ns between the sequencer's edges in the model bench's
+sweep) spanned many of them. d_cosim runs the logic through the edges of a
+step before ngspice has accepted it and cannot take them back. After a
+rejected step the edges were passed in again, and the logic took some of them
+as new cycles. The log showed "XSPICE time is behind vtime", but nothing
+checked the edges. On the model bench's sweep at fast_hot the first and
+third windows came out 499 cycles long and every later edge early, so the
+third window was held as if at COARSE 2 (686.5 mV against the model's
+509.7 mV). The channel deck at the three corners and the sweep at typical
+were clean. An output delay of 100 ps or 500 ps did not cure it.
+
+The clock is now made inside the Verilator build (rtl/sequencer_cosim.sv,
+built with --timing), so no clock edge crosses d_cosim. Verilator keeps its
+own time, and a step that ngspice rejects sends the logic's time back without
+running any edge again. The warnings remain (6 to 9 a run), so every
+co-simulated run now passes an edge audit (scripts/edge_audit.tcl), which
+compares each of the sequencer's edges with the cycle that the RTL's levels
+function gives it, and a run that fails is void.
+
+The set-ups tried, each judged by the audit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set-up
+     - Audit
+   * - d_osc clock, output delay 20 ps (as landed)
+     - void: model sweep at fast_hot, 8 warnings, two windows of 499 cycles; channel clean at the three corners (2, 6 and 8 warnings)
+   * - clock inside the Verilator build, output delay 20 ps
+     - clean at typical, slow_cold and fast_hot: model sweep (8 to 10 warnings), channel (6, 8 and 2), active (3, 2 and 2), wake's three cases (2 to 3, 2 to 6 and 2 to 5), seq_cosim (0 at each); typ (3) and accuracy (4 and 7) at typical
+   * - the same with a 10 ns .tran step on the whole-channel decks
+     - clean on the channel at fast_hot, but its late held sample moved by 0.7 mV and the run took no less CPU time, so the decks stay at 1 ns
+
+Model: release snapped to the previous event
+--------------------------------------------
+
+The model integrated each interval with the switch states of its end, so the
+interval that ended at the reset switch's opening was integrated as if the
+switch had been open all along. The release fell back to the previous event,
+which while the fluorescence glows is the light module's 0.1 ns step, and
+held output near the gate edge moved in steps of 18 mV (100 ps of the
+laser's 1 mA). Each interval is now integrated with the states taken at its
+start, and every switch change ends an interval. On the records of the model
+bench's fast_hot run (clock inside the logic), the agreement went from
+4.666 % to 0.365 % of full scale with no other change.
+
+Model: held output before the gate edge
+---------------------------------------
+
+With the release no longer snapping to the last event, the model still held
+less than the transistors at the sweep's point before the edge (laser on
+through the release): 7.6 mV at typical and 2.4 mV at slow_cold, against
+1.2 mV at fast_hot. The model takes that point's charge from the edge run's
+windows lit through the release. The reset switch stops conducting at the
+same instant after RST_G's mid fall in the edge run and in the channel
+(27.4 ps and 27.0 ps ahead of it at typical, 40.9 ps and 40.7 ps at
+slow_cold), and the channel's RST_G and laser drive fall within 3 ps of the
+model's times at typical, so neither the release instant nor the timing
+explains it. Moving the edge run's lit windows to the sweep's own skew
+(0.21 ns at typical instead of 0.27 ns) left their charge unchanged, and
+putting the point in the second window instead of the first took 1.5 mV off
+the difference. The cause is not found. The model's release is now the
+instant at which the switch's current falls to half in the edge run, with the
+one-pole deficit scaled to the fit, which brought slow_cold from 4.9 % to
+1.44 % of full scale.

@@ -31,6 +31,7 @@ module isslume_model (
     // reset switch and timing
     real tau_edge = 253e-12;
     real gate_open = -87.4e-12;
+    real deficit_scale = 1.0;
     real steady_lead = -37.8e-12;
     real seq_output = 93.4e-12;
     real insertion = 808e-12;
@@ -63,6 +64,15 @@ module isslume_model (
     logic reset_on;
     logic isolate_on;
 
+    // switch states and AZ as they were since t_last
+    // An event handler may run before the continuous assignments of its own
+    // time step have settled, so each interval is integrated with the states
+    // taken at its start rather than with the present ones.
+    logic reset_was = 1'b1;
+    logic isolate_was = 1'b1;
+    logic az_was = 1'b1;
+    logic pwrdn_was = 1'b0;
+
     function automatic real gain();
         return ratio * (1.0 - gain_error);
     endfunction
@@ -79,6 +89,7 @@ module isslume_model (
         else if (name == "c_adc") c_adc = value;
         else if (name == "tau_edge") tau_edge = value;
         else if (name == "gate_open") gate_open = value;
+        else if (name == "deficit_scale") deficit_scale = value;
         else if (name == "steady_lead") steady_lead = value;
         else if (name == "pedestal") pedestal = value;
         else if (name == "pedestal_slope") pedestal_slope = value;
@@ -125,7 +136,7 @@ module isslume_model (
             $fclose(file);
         end
         names = '{"vrst", "vref", "vcm", "c_pd", "c_int", "c_out", "c_adc", "tau_edge",
-                  "gate_open", "steady_lead", "seq_output", "insertion", "ratio", "gain_error",
+                  "gate_open", "deficit_scale", "steady_lead", "seq_output", "insertion", "ratio", "gain_error",
                   "offset", "tau_settle", "pedestal", "pedestal_slope", "pedestal_curve", "noise"};
         foreach (names[index])
             if ($value$plusargs({names[index], "=%f"}, value))
@@ -176,18 +187,18 @@ module isslume_model (
         dt = now - t_last;
         current = 0.5 * (i_last + photocurrent);
         if (dt > 0.0) begin
-            if (PWRDN) begin
+            if (pwrdn_was) begin
                 v_pd = vrst;
                 v_int = vrst;
                 q_pd = 0.0;
-            end else if (reset_on) begin
+            end else if (reset_was) begin
                 // the photocurrent's deficit behind the reset switch
                 decay = $exp(-dt / tau_edge);
                 q_pd = q_pd * decay + current * tau_edge * (1.0 - decay);
                 v_pd = vrst - q_pd / c_pd;
-                if (isolate_on)
+                if (isolate_was)
                     v_int = vrst;
-            end else if (isolate_on) begin
+            end else if (isolate_was) begin
                 v_int = v_int - current * dt / (c_pd + c_int);
                 v_pd = v_int;
             end else
@@ -197,15 +208,19 @@ module isslume_model (
         i_last = photocurrent;
         t_last = now;
         int_node = v_int;
+        reset_was = reset_on;
+        isolate_was = isolate_on;
+        az_was = AZ;
+        pwrdn_was = PWRDN;
     endtask
 
     // OUT follows its target with the amplifier's settling time constant
     task automatic settle(input real dt);
         real target;
-        if (PWRDN)
+        if (pwrdn_was)
             out = 0.0;
         else begin
-            target = AZ ? vcm : vref + offset + gain() * (v_int_az - v_int);
+            target = az_was ? vcm : vref + offset + gain() * (v_int_az - v_int);
             out = target + (out - target) * $exp(-dt / tau_settle);
         end
     endtask
@@ -214,13 +229,16 @@ module isslume_model (
     always #1 advance();
 
     // release: PD's charge shares with INT's
-    // A current that still flows while the switch opens leaves a charge that
-    // differs from the one-pole switch's by steady_lead times the current, as
-    // the edge run measures with the laser on through the release.
+    // The switch opens where its current stops in the edge run, and the
+    // one-pole deficit left then is scaled by deficit_scale to the one that the
+    // edge run's fit gives. A current that still flows while the switch opens
+    // leaves a charge that differs from the one-pole switch's by steady_lead
+    // times the current, as the edge run measures with the laser on through
+    // the release.
     always @(negedge rst_delayed) begin
         advance();
         if (!PWRDN)
-            v_pd = v_pd - photocurrent * steady_lead / c_pd;
+            v_pd = v_pd - ((deficit_scale - 1.0) * q_pd + photocurrent * steady_lead) / c_pd;
         if (!PWRDN && (ISO || GATE)) begin
             v_int = (c_pd * v_pd + c_int * v_int) / (c_pd + c_int);
             v_pd = v_int;
@@ -228,8 +246,8 @@ module isslume_model (
         end
     end
 
-    // hold instant: the isolate switch opens and INT keeps its charge alone
-    always @(negedge isolate_on) advance();
+    // every switch change ends an interval, the hold instant among them
+    always @(reset_on or isolate_on) advance();
 
     always @(posedge reset_on) begin
         advance();

@@ -214,11 +214,10 @@ if {[catch {
     set noiseDeck [spicedeck::compose "isslume read noise per sample at INT, an estimate from .noise in each phase" \
         "[spicedeck::body bench/noise.sp]\n.temp 85"]
 
-    puts "lifetime: block runs of the release path, gain, edge and ADC, and the noise deck"
-    spicedeck::run_all [list model_timing [dict get $decks model_timing] \
-        model_gain [dict get $decks model_gain]]
-    set logs [spicedeck::run_all [list model_edge [dict get $decks model_edge] noise $noiseDeck]]
-    spicedeck::run model_adc [dict get $decks model_adc]
+    puts "lifetime: block runs of the release path, gain and ADC pedestal, and edge, and the noise deck"
+    set logs [spicedeck::run_all [list model_timing [dict get $decks model_timing] \
+        model_gain [dict get $decks model_gain] noise $noiseDeck]]
+    spicedeck::run model_edge [dict get $decks model_edge]
     set parameters [model_run::parameters $folder]
     dict set parameters noise [noise_sigma [dict get $logs noise]]
 
@@ -240,6 +239,7 @@ puts "  skew_ns   held_mv (averaged, dark [format %.3f [expr {$darkLevel * 1e3}]
 foreach skew $skews value $lit {
     puts [format "  %7.3f  %8.3f" [expr {$skew * 1e9}] [expr {$value * 1e3}]]
 }
+puts "note: the lifetime comes from the real-number model with parameters from this bench's block runs at $env(SIGNOFF_CORNER), and its read noise is the noise deck's .noise estimate at 85 C"
 held::figure noise_uv [expr {[dict get $parameters noise] * 1e6}]
 held::figure tau_ns [expr {$tau * 1e9}]
 held::figure err_pct [expr {100.0 * abs($tau - $lifetime) / $lifetime}]

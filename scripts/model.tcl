@@ -4,7 +4,7 @@
 # command bench.
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spicedeck rawfile measure held model_lib model_run} {
+foreach library {spicedeck rawfile measure held edge_audit model_lib model_run} {
     source [file join $here $library.tcl]
 }
 
@@ -43,9 +43,11 @@ proc transistor_deck {points} {
     # in all on this deck. It refuses the matrix that the tap mux's floating
     # nodes give at slow_cold's operating point, so every node gets 1 Tohm to
     # ground, which moves INT by nanovolts over a window.
-    append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave v(adc) v(seq_hold)\n"
+    set vectors [concat v(adc) v(seq_hold) v(xdut.rst_g) v(laser_drive) \
+        {@n.xdut.xfront.xm1.nsg13_lv_nmos[ids]} [edge_audit::vectors]]
+    append body "\n.option klu rshunt=1e12\n.control\nset num_threads=1\nsave $vectors\n"
     append body [format "tran 10n %.6g\n" $stop]
-    append body "write model_channel.raw v(adc) v(seq_hold)\nrusage everything\n.endc\n"
+    append body "write model_channel.raw $vectors\nrusage everything\n.endc\n"
     return [spicedeck::compose "isslume whole channel over a skew sweep, for the model bench" $body]
 }
 
@@ -72,26 +74,35 @@ if {[catch {
         - [dict get $timing laser_pin] - $model::driverDelay - $model::laserEdge / 2}]
     set points [model::sweep_points $edgeTargets $coarseSteps $lead [dict get $timing fine]]
 
+    # The edge points go second and third, since at typical the point before
+    # the edge held 1.5 mV more in the first window after the wake count than
+    # in the second.
+    set points [concat [lrange $points 2 2] [lrange $points 0 1] [lrange $points 3 end]]
+
     # whole channel beside the edge run, then the gain run
     puts "model: whole channel over [llength $points] windows ($points) beside the edge block run"
     set logs [spicedeck::run_all [list model_channel [transistor_deck $points] \
         model_edge [dict get $decks model_edge]]]
-    puts "model: block runs of the gain and the ADC's pedestal"
-    spicedeck::run_all [list model_gain [dict get $decks model_gain] model_adc [dict get $decks model_adc]]
+    puts "model: block run of the gain and the ADC's pedestal"
+    spicedeck::run model_gain [dict get $decks model_gain]
 
     set parameters [model_run::parameters $folder]
+    set switchOff [model::switch_off [rawfile::read [file join $folder model_edge.raw]] $vddd \
+        $model_run::switchCurrent]
     set channel [open [file join $folder model.params] w]
     puts $channel "# isslume model parameters, corner $env(SIGNOFF_CORNER), from the model bench's block runs"
     puts $channel [model::parameter_lines $parameters]
     close $channel
 
-    # held outputs on transistors
+    # held outputs on transistors, once their logic is shown to have kept its cycles
+    set audit [edge_audit::bench_run [file join $folder model_channel.raw] [file join $folder model_channel.log]]
     set raw [rawfile::read [file join $folder model_channel.raw]]
     set samples [held::samples $raw v(seq_hold) v(adc) [expr {$vddd / 2}]]
     if {[llength $samples] != [llength $points]} {
         error "the transistor run holds [llength $samples] samples for [llength $points] points"
     }
     set transistor [lmap sample $samples {lindex $sample 1}]
+    set channelOff [model_run::channel_switch_off $raw $vddd]
     if {![regexp {Total analysis time \(seconds\) = (\S+)} [dict get $logs model_channel] -> seconds]} {
         error "the transistor sweep's log gives no analysis time"
     }
@@ -117,6 +128,8 @@ if {[catch {
     fail $message
 }
 
+puts [join $audit \n]
+puts "note: the model's figures come from the real-number model with parameters from this bench's block runs at $env(SIGNOFF_CORNER); the transistor figures from the whole channel with the extracted amplifier and the other blocks from schematic"
 puts "model: held output in mV, full scale 400 mV at OUT (200 mV at INT)"
 puts "  coarse fine   skew_ns     model  transistors"
 foreach point $points a $modelHeld b $transistor {
@@ -127,5 +140,10 @@ foreach point $points a $modelHeld b $transistor {
 }
 foreach line [model_run::figures $parameters] {
     puts [string map {model. {}} $line]
+}
+held::figure switch_off_ps [expr {$switchOff * 1e12}] %.1f
+foreach {window delay} $channelOff {
+    puts [format "model: transistor sweep window %d, reset switch off %.1f ps after RST_G's mid fall" \
+        $window [expr {$delay * 1e12}]]
 }
 held::figure err_pct_fs $error

@@ -8,6 +8,43 @@ namespace eval model_run {
     variable timingEvent 5e-9
     variable gainCharge 1.6e-12
     variable vref 0.3
+    # the reset switch's channel current, as ngspice names the saved
+    # @n.xfront.xm1.nsg13_lv_nmos[ids] in a raw file
+    variable switchCurrent {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
+    variable channelSwitchCurrent {i(@n.xdut.xfront.xm1.nsg13_lv_nmos[ids])}
+}
+
+# Switch-off instant after RST_G's mid fall in each window of the transistor
+# sweep whose laser is still on at the release: a list of window and delay.
+proc model_run::channel_switch_off {raw vddd} {
+    variable channelSwitchCurrent
+    set half [expr {$vddd / 2}]
+    set times [rawfile::vector $raw time]
+    set values [rawfile::vector $raw $channelSwitchCurrent]
+    set lasers [measure::crossings $times [rawfile::vector $raw v(laser_drive)] 0.5 fall]
+    set result {}
+    set window 0
+    foreach gate [measure::crossings $times [rawfile::vector $raw v(xdut.rst_g)] $half fall] {
+        incr window
+        set laser ""
+        foreach instant $lasers {
+            if {$instant > $gate - 5e-9} {
+                set laser $instant
+                break
+            }
+        }
+        if {$laser eq "" || $laser - $gate < 0.1e-9} {
+            continue
+        }
+        set before [measure::at $times $values [expr {$gate - 0.5e-9}]]
+        foreach instant [measure::crossings $times $values [expr {$before / 2}] fall] {
+            if {$instant > $gate - 0.5e-9} {
+                lappend result $window [expr {$instant - $gate}]
+                break
+            }
+        }
+    }
+    return $result
 }
 
 proc model_run::vddd {} {
@@ -24,7 +61,6 @@ proc model_run::block_decks {} {
         model_timing "model timing: release path over the 32 taps and the LASER pin path"
         model_gain "model gain: held output against a known charge"
         model_edge "model edge: held output as the release steps across the laser's fall"
-        model_adc "model adc: the ADC's sample against the level it tracks"
     } {
         lappend decks $name [spicedeck::compose $title [spicedeck::body bench/$name.sp]]
     }
@@ -36,19 +72,27 @@ proc model_run::parameters {folder} {
     variable timingEvent
     variable gainCharge
     variable vref
+    variable switchCurrent
     set vddd [vddd]
     set timing [model::timing [rawfile::read [file join $folder model_timing.raw]] $timingEvent $vddd]
     set gain [model::gain [rawfile::read [file join $folder model_gain.raw]] $gainCharge $vref $vddd]
     set chargeGain [expr {[dict get $gain gain] / [dict get $gain c_total]}]
-    lassign [model::edge_points [rawfile::read [file join $folder model_edge.raw]] $vddd] points dark
-    lassign [model::edge_fit $points $dark $chargeGain] tauEdge gateOpen
-    set lead [model::steady_lead $points $dark $chargeGain $tauEdge $gateOpen]
-    lassign [model::adc [rawfile::read [file join $folder model_adc.raw]] $vddd] pedestal slope curve
+    set edge [rawfile::read [file join $folder model_edge.raw]]
+    lassign [model::edge_points $edge $vddd] points dark
+    lassign [model::edge_fit $points $dark $chargeGain] tauEdge fitOpen
+
+    # The switch opens where its current stops, and the deficit that the fit's
+    # one pole leaves at that instant is scaled to the one the fit found.
+    set gateOpen [model::switch_off $edge $vddd $switchCurrent]
+    set scale [expr {exp(($gateOpen - $fitOpen) / $tauEdge)}]
+    set lead [model::steady_lead $points $dark $chargeGain $tauEdge $gateOpen $scale]
+    lassign [model::adc [rawfile::read [file join $folder model_gain.raw]] $vddd v(seq_hold)] pedestal slope curve
 
     set parameters [dict create \
         c_int [expr {[dict get $gain c_total] - 1.3e-12}] \
         tau_edge $tauEdge \
         gate_open $gateOpen \
+        deficit_scale $scale \
         steady_lead $lead \
         seq_output [dict get $timing seq_output] \
         insertion [dict get $timing insertion] \
@@ -83,6 +127,7 @@ proc model_run::figures {parameters} {
         tau_settle_ns [expr {1e9 * [dict get $parameters tau_settle]}] %.3f \
         tau_edge_ps [expr {1e12 * [dict get $parameters tau_edge]}] %.1f \
         gate_open_ps [expr {1e12 * [dict get $parameters gate_open]}] %.1f \
+        deficit_scale [dict get $parameters deficit_scale] %.4f \
         steady_lead_ps [expr {1e12 * [dict get $parameters steady_lead]}] %.1f \
         pedestal_mv [expr {1e3 * [dict get $parameters pedestal]}] %.3f \
         pedestal_slope_pct [expr {100.0 * [dict get $parameters pedestal_slope]}] %.3f \

@@ -3,7 +3,7 @@ namespace import -force ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set scripts [file join $here .. scripts]
-foreach library {rawfile measure held model_lib} {
+foreach library {rawfile measure held model_lib model_run} {
     source [file join $scripts $library.tcl]
 }
 source [file join $here cases rawwriter.tcl]
@@ -252,5 +252,55 @@ test edge-points-missing {a record without OUT fails} -body {
     rawwriter::write $path [lreplace $names 4 4 v(other)] $columns
     model::edge_points [rawfile::read $path] 1.2
 } -returnCodes error -match glob -result {*no vector 'v(out)'*}
+
+# switch-off instant
+
+set switchWindows {{0.1e-9 0.34} {-0.25e-9 0.39} {0.3e-9 0.32} {3.9e-9 0.30} {-0.2e-9 0.39} {-0.3e-9 0.40}}
+
+test switch-off-known {the switch's current halves 30 ps ahead of RST_G's mid fall} -body {
+    lassign [modelcase::switch_columns $switchWindows {0 -30e-12 0 0 -30e-12 -30e-12} 1.2] names columns
+    set path [file join $scratch switch.raw]
+    rawwriter::write $path $names $columns
+    format %.1f [expr {1e12 * [model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}]}]
+} -result -30.0
+
+test switch-off-late {a switch that opens 25 ps after RST_G's mid fall reads positive} -body {
+    lassign [modelcase::switch_columns $switchWindows {0 25e-12 0 0 25e-12 25e-12} 1.2] names columns
+    set path [file join $scratch switch_late.raw]
+    rawwriter::write $path $names $columns
+    format %.1f [expr {1e12 * [model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}]}]
+} -result 25.0
+
+test switch-off-spread {windows that disagree by 20 ps fail} -body {
+    lassign [modelcase::switch_columns $switchWindows {0 -40e-12 0 0 -20e-12 -30e-12} 1.2] names columns
+    set path [file join $scratch switch_spread.raw]
+    rawwriter::write $path $names $columns
+    model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
+} -returnCodes error -match glob -result {*stops conducting from*}
+
+test switch-off-no-light {a run without windows lit through the release fails} -body {
+    set windows {{0.1e-9 0.34} {0.2e-9 0.33} {0.3e-9 0.32} {3.9e-9 0.30}}
+    lassign [modelcase::switch_columns $windows {0 0 0 0} 1.2] names columns
+    set path [file join $scratch switch_dark.raw]
+    rawwriter::write $path $names $columns
+    model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
+} -returnCodes error -match glob -result {*0 windows with the laser on*}
+
+test switch-off-missing {a record without the switch's current fails} -body {
+    lassign [modelcase::edge_columns $switchWindows 1.2] names columns
+    set path [file join $scratch switch_missing.raw]
+    rawwriter::write $path $names $columns
+    model::switch_off [rawfile::read $path] 1.2 {i(@n.xfront.xm1.nsg13_lv_nmos[ids])}
+} -returnCodes error -match glob -result {*no vector*}
+
+test channel-switch-off {the sweep's windows lit through the release give their switch-off instants} -body {
+    lassign [modelcase::switch_columns $switchWindows {0 -30e-12 0 0 -20e-12 -40e-12} 1.2] names columns
+    set names [string map {v(rst_g) v(xdut.rst_g) @n.xfront @n.xdut.xfront} $names]
+    set path [file join $scratch channel_switch.raw]
+    rawwriter::write $path $names $columns
+    lmap {window delay} [model_run::channel_switch_off [rawfile::read $path] 1.2] {
+        format "%d %.1f" $window [expr {$delay * 1e12}]
+    }
+} -result {{2 -30.0} {5 -20.0} {6 -40.0}}
 
 removeDirectory model_scratch
