@@ -13,12 +13,12 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 * typical and 6 ps at slow_cold, and the mean step read 1 and 3 ps higher.
 .option reltol=1e-3
 
-* the slow_cold operating point fails without a shunt on every node; 1 Tohm adds about 2 nA
-.option rshunt=1e12
-
-* some mismatch draws lose the operating point without a start on every bias line
+* Some mismatch draws lose the operating point without a start on every bias
+* line. The 1 Tohm node shunts that the first line needed at slow_cold sent
+* this line's operating point to ngspice's transient fallback at typical, so
+* they are left out.
 .nodeset v(vbn)=0.42 v(vbp)=0.6 v(vcasn)=0.42 v(vcasp)=0.53 v(iref)=0.42
-+ v(vbn_dl)=0.53 v(vbp_dl)=0.53 v(vb_drv)=0.48
++ v(vbn_dl)=0.45 v(vbp_dl)=0.55 v(vb_drv)=0.48
 
 * supplies, VDDL behind the logic rail header
 vvddd vddd 0 {vddd}
@@ -33,7 +33,8 @@ vline_meter vddl vddl_line 0
 vdriver_meter vddd vddd_driver 0
 
 * IREF from VDDA through a PMOS mirror, into the bias cell
-iref_source iref_gate 0 10u
+.param iref=10u
+iref_source iref_gate 0 {iref}
 xiref_diode iref_gate iref_gate vdda vdda sg13_lv_pmos w=8u l=4u ng=1 m=1
 xiref_out iref iref_gate vdda vdda sg13_lv_pmos w=8u l=4u ng=1 m=1
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd vss bias
@@ -77,7 +78,8 @@ vvrst vrst_source 0 0.3
 rvrst vrst_source vrst 5
 
 .control
-save v(in) v(rst_g) i(vline_meter) i(vdriver_meter)
+save v(in) v(rst_g) i(vline_meter) i(vdriver_meter) v(vddl_line) v(vddd)
+save "xline.x[16]" "xline.b[16]" "xline.x[17]"
 tran 500p 270n
 
 * the first fall of IN is code 0
@@ -105,6 +107,18 @@ echo "path_idle_ua = $&idle_ua"
 echo "path_charge_pc = $&charge_pc"
 echo "path_current_ua = $&path_ua"
 
-write skew.raw v(in) v(rst_g)
+* The VBP_DL diode sits on VDDD and the starving PMOS on VDDL, so the gate-end
+* edge sees their difference as a gate offset. The release edge is starved
+* from VBN_DL alone.
+meas tran vddd_mean avg v(vddd) from=8n to=264n
+meas tran vddl_mean avg v(vddl_line) from=8n to=264n
+meas tran vddl_low min v(vddl_line) from=8n to=264n
+let offset_mv = (vddd_mean - vddl_mean) * 1000
+let offset_peak_mv = (vddd_mean - vddl_low) * 1000
+echo "vbp_dl_offset_mv = $&offset_mv"
+echo "vbp_dl_offset_peak_mv = $&offset_peak_mv"
+
+write skew.raw v(in) v(rst_g) v(vddl_line) "xline.x[16]" "xline.b[16]" "xline.x[17]"
+rusage cputime
 .endc
 .end

@@ -115,12 +115,12 @@ C {lab_pin.sym} -20 3200 0 0 {name=l62 lab=VBP}
 C {lab_pin.sym} 20 3170 0 1 {name=l63 lab=VDDA}
 C {lab_pin.sym} 20 3200 0 1 {name=l64 lab=VDDA}
 T {10 uA} 60 3160 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MRDN l=0.35u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3400 0 0 {name=MRDN l=0.2u w=2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3370 0 1 {name=l65 lab=ddn}
 C {lab_pin.sym} -20 3400 0 0 {name=l66 lab=VBN_DL}
 C {lab_pin.sym} 20 3430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 3400 0 1 {name=l68 lab=VSS}
-T {VBN_DL diode: one finger of the delay line's starving NMOS} 60 3360 0 0 0 0.15 0.15 {}
+T {VBN_DL diode, four 0.5u/0.2u fingers: in a 12-stage run it held the line's starving current within 2 % over the corners, where one finger of the line's own size gave 14 % less at slow_cold than at typical} 60 3360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MSDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l69 lab=VBN_DL}
 C {lab_pin.sym} -20 3600 0 0 {name=l70 lab=pdd_b}
@@ -145,12 +145,12 @@ C {lab_pin.sym} -20 4200 0 0 {name=l82 lab=VBN}
 C {lab_pin.sym} 20 4230 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 20 4200 0 1 {name=l84 lab=VSS}
 T {10 uA} 60 4160 0 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MRDP l=0.35u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 4400 0 0 {name=MRDP l=0.5u w=1.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4430 0 1 {name=l85 lab=ddp}
 C {lab_pin.sym} -20 4400 0 0 {name=l86 lab=VBP_DL}
 C {lab_pin.sym} 20 4370 0 1 {name=l87 lab=VDDD}
 C {lab_pin.sym} 20 4400 0 1 {name=l88 lab=VDDD}
-T {VBP_DL diode: one finger of the starving PMOS; on VDDD, 9 mV above the line's VDDL} 60 4360 0 0 0 0.15 0.15 {}
+T {VBP_DL diode: one finger of the starving PMOS; on VDDD, about 25 mV above the line's VDDL (skew bench), which only the gate-end edge sees} 60 4360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 4600 0 0 {name=MSDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 4630 0 1 {name=l89 lab=VBP_DL}
 C {lab_pin.sym} -20 4600 0 0 {name=l90 lab=PWRDN}

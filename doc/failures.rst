@@ -555,3 +555,33 @@ KLU, which saves about 15 % of the transistor sweep's analysis time, rejected
 the singular matrix that the tap mux's floating nodes give at slow_cold. The
 model bench's channel deck now shunts every node with 1 Tohm (rshunt), which
 moves INT by nanovolts.
+
+Fine step with a half-VDDL trip
+-------------------------------
+
+The first stage built to the plan discharged a 4.1 fF MIM capacitor and the
+gates on B with 25 fingers of the VBN_DL diode (about 250 uA) through a
+swing from VDDL to the trip of a balanced restoring inverter (0.51 to 0.52 of
+VDDL at every corner). The skew bench read a mean step of 109.6 ps at
+typical, 149.4 ps at slow_cold and 85.7 ps at fast_hot (schematic), and the
+stage breakdown gave an unstarved share of 0.56 at typical. In this kit an
+inverter with a fanout of one takes 26 ps at typical and 42 ps at slow_cold,
+and a restoring inverter fed by a ramp of 8 mV/ps needs its input 0.2 V to
+0.3 V past its trip before its output swings, so switch turn-on and the
+restoring inverter took 55 ps to 65 ps of each step at typical over every
+sizing tried (inverters of 1 um to 12 um, switches of 1 um to 8 um, positive
+feedback from the output into N or through a capacitor from the tap).
+A step of 92 ps then leaves the starved part well under half of the step,
+and an unstarved share of 0.25 was not reached. The line now runs its
+starving devices at a lower current density behind wider switches (see the
+next note); the remaining spread is listed with the open rows.
+
+Starving current set by the switch
+----------------------------------
+
+With 2 um to 4 um switches the switch, not the starving device, carried the
+current at slow_cold: N sat at 0.12 V to 0.16 V, the starving NMOS was out
+of saturation, and the current was 15 % below typical and 25 % below
+fast_hot, which stretched the starved part of the step at slow_cold by 22 %
+instead of leaving it flat. The switches are now 6 um and the starving NMOS
+has 50 fingers at about 4 uA each, whose saturation voltage stays under N.

@@ -246,6 +246,34 @@ test skew-missing-code {a record with 31 codes fails} -body {
     list $status [string match {*expected one fall for each of 32 codes*} $output]
 } -result {1 1}
 
+test skew-stage-share {a 52 ps ramp in stage delays of 90 and 100 ps leaves a share of 0.453} -body {
+    set folder [fresh skew_share]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {}] {90e-12 100e-12}]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [figure $output stage_delay_ps] [figure $output stage_starved_ps] [figure $output unstarved_share]
+} -result {0 95.00 52.00 0.453}
+
+test skew-stage-order {the same stage delays in the other order give the same breakdown} -body {
+    set folder [fresh skew_share_order]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {}] {100e-12 90e-12}]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [figure $output stage_delay_ps] [figure $output unstarved_share]
+} -result {0 95.00 0.453}
+
+test skew-stage-swapped {a node B that rises at the release fails} -body {
+    set folder [fresh skew_share_swapped]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {}] {90e-12} "" rise]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [string match {*B falls out of order*} $output]
+} -result {1 1}
+
+test skew-stage-missing {a record without stage 16's node fails} -body {
+    set folder [fresh skew_share_missing]
+    postcase::write [file join $folder skew.raw] [postcase::skew [skew_delays {}] {90e-12} {v("xline.b[16]")}]
+    lassign [run_post skew_post.tcl $folder] status output
+    list $status [string match {*no vector*xline.b*} $output]
+} -result {1 1}
+
 # noise shares
 
 # a frequency grid from 0 to 1 MHz, a weight of one, and flat spectra

@@ -91,15 +91,38 @@ proc postcase::held_series {values {releases {}}} {
 }
 
 # Skew record: one 7 ns slot a code, IN falling 1 ns into it and RST_G
-# falling the given delay later, both back up 2 ns after that.
-proc postcase::skew {delays} {
-    set edges [dict create v(in) {1.2} v(rst_g) {1.2}]
+# falling the given delay later, both back up 2 ns after that. Stage 16's
+# input rises 0.3 ns after IN falls, its node B peaks at 1.25 V and falls at
+# 12.5 mV/ps, and its output rises STAGE later (a list, used in turn). OMIT
+# leaves one of the stage's vectors out, and a B of "rise" swaps its edge.
+proc postcase::skew {delays {stage {90e-12}} {omit ""} {node fall}} {
+    set edges [dict create v(in) {1.2} v(rst_g) {1.2} v(vddl_line) {1.2} \
+        {v("xline.x[16]")} {0} {v("xline.b[16]")} {1.2} {v("xline.x[17]")} {0}]
+    if {$node eq "rise"} {
+        dict set edges {v("xline.b[16]")} {0}
+    }
     set index 0
     foreach delay $delays {
         set fall [expr {$index * 7e-9 + 1e-9}]
+        set rise [expr {$fall + 300e-12}]
+        set back [expr {$fall + 2.3e-9}]
+        set stageDelay [lindex $stage [expr {$index % [llength $stage]}]]
         dict lappend edges v(in) [list $fall 0] [list [expr {$fall + 2e-9}] 1.2]
         dict lappend edges v(rst_g) [list [expr {$fall + $delay}] 0] [list [expr {$fall + 2e-9 + $delay}] 1.2]
+        dict lappend edges {v("xline.x[16]")} [list $rise 1.2] [list $back 0]
+        if {$node eq "rise"} {
+            dict lappend edges {v("xline.b[16]")} [list [expr {$rise + 50e-12}] 0.6] \
+                [list [expr {$rise + 100e-12}] 1.2] [list $back 0]
+        } else {
+            dict lappend edges {v("xline.b[16]")} [list $rise 1.25] [list [expr {$rise + 50e-12}] 0.625] \
+                [list [expr {$rise + 100e-12}] 0] [list $back 1.2]
+        }
+        dict lappend edges {v("xline.x[17]")} [list [expr {$rise + $stageDelay}] 1.2] \
+            [list [expr {$back + $stageDelay}] 0]
         incr index
+    }
+    if {$omit ne ""} {
+        dict unset edges $omit
     }
     return [record [expr {$index * 7e-9}] 1e-9 $edges]
 }
