@@ -8,9 +8,10 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 * phase.
 .param slot=8n
 
-* The run uses reltol 1e-3 to stay inside its CPU share. At 1e-4 it took 8.9
-* CPU minutes instead of 3.6 at typical. Single steps moved by up to 4 ps at
-* typical and 6 ps at slow_cold, and the mean step read 1 and 3 ps higher.
+* The run uses reltol 1e-3 to stay near its CPU share. With the first line,
+* 1e-4 took 8.9 CPU minutes instead of 3.6 at typical, single steps moved by
+* up to 4 ps at typical and 6 ps at slow_cold, and the mean step read 1 and
+* 3 ps higher. The present line takes about 8 minutes at 1e-3.
 .option reltol=1e-3
 
 * Some mismatch draws lose the operating point without a start on every bias

@@ -579,9 +579,32 @@ next note); the remaining spread is listed with the open rows.
 Starving current set by the switch
 ----------------------------------
 
-With 2 um to 4 um switches the switch, not the starving device, carried the
-current at slow_cold: N sat at 0.12 V to 0.16 V, the starving NMOS was out
-of saturation, and the current was 15 % below typical and 25 % below
-fast_hot, which stretched the starved part of the step at slow_cold by 22 %
-instead of leaving it flat. The switches are now 6 um and the starving NMOS
-has 50 fingers at about 4 uA each, whose saturation voltage stays under N.
+With 2 um to 4 um switches the switch, not the starving device, set the
+current at slow_cold: in a 12-stage run N sat at 0.12 V to 0.16 V, the
+starving NMOS left saturation, and the current came out 14 % below typical
+and 24 % below fast_hot. On the skew bench this stretched the starved part of
+the step by 22 % at slow_cold instead of leaving it flat. The switches are
+now 6 um, the starving NMOS has 56 fingers at about 3.5 uA each, and the
+VBN_DL diode is four short fingers, which held the current within 2 % over
+the three corners in the 12-stage run.
+
+Skew bench lost the stage's nodes
+---------------------------------
+
+The first skew run with the stage breakdown stopped at its write command,
+because ngspice read the node name xline.x[16] as the vector xline.x with an
+index. The bench now saves and writes the stage's nodes by their quoted
+names, which the raw file keeps as v("xline.x[16]").
+
+Skew bench operating point at typical
+-------------------------------------
+
+With the new line, the skew bench's operating point failed gmin and source
+stepping at typical and fell back to ngspice's transient operating point,
+which then stopped with "timestep too small". Run alone, the bias block and
+the delay line each converged at once. With the 1 Tohm shunts on every node
+(rshunt), added for the first line at slow_cold, the fallback stayed at
+typical even with the starts of VBN_DL and VBP_DL moved to their new values
+(0.45 V and 0.55 V). Without the shunts and with those starts, the operating
+point converges by gmin stepping, without the fallback, at the three corners
+and the three crossings.
