@@ -574,7 +574,10 @@ feedback from the output into N or through a capacitor from the tap).
 A step of 92 ps then leaves the starved part well under half of the step,
 and an unstarved share of 0.25 was not reached. The line now runs its
 starving devices at a lower current density behind wider switches (see the
-next note); the remaining spread is listed with the open rows.
+next note). It reads steps of 83.6 ps to 94.4 ps at typical, 112.3 ps to
+125.8 ps at slow_cold and 67.5 ps to 77.6 ps at fast_hot with an unstarved
+share of 0.61 at typical (skew bench, schematic), inside the rows' limits
+but not inside 72 ps to 118 ps, so the spread is listed with the open rows.
 
 Starving current set by the switch
 ----------------------------------
