@@ -36,7 +36,7 @@ C {lab_pin.sym} 20 -70 0 1 {name=l13 lab=B[31:0]}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=X[31:0]}
 C {lab_pin.sym} 20 -130 0 1 {name=l15 lab=P[31:0]}
 C {lab_pin.sym} 20 -100 0 1 {name=l16 lab=VDDL}
-T {switch, wide enough that MPS sets the current} 60 -110 0 0 0.2 0.2 {}
+T {switch for the gate-end edge, near MNW in strength} 60 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNW[31:0] l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l17 lab=B[31:0]}
 C {lab_pin.sym} -20 0 0 0 {name=l18 lab=X[31:0]}
