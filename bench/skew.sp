@@ -15,9 +15,11 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 .option reltol=1e-3
 
 * Some mismatch draws lose the operating point without a start on every bias
-* line. The 1 Tohm node shunts that the first line needed at slow_cold sent
-* this line's operating point to ngspice's transient fallback at typical, so
-* they are left out.
+* line, and two of the eight came out NaN without node shunts. Shunts of
+* 1 Tohm sent the operating point to ngspice's transient fallback at typical,
+* while 10 Gohm (about 0.1 nA a node) converge by gmin stepping at the three
+* corners, the three crossings and those two draws.
+.option rshunt=1e10
 .nodeset v(vbn)=0.42 v(vbp)=0.6 v(vcasn)=0.42 v(vcasp)=0.53 v(iref)=0.42
 + v(vbn_dl)=0.45 v(vbp_dl)=0.55 v(vb_drv)=0.48
 

@@ -609,5 +609,8 @@ the delay line each converged at once. With the 1 Tohm shunts on every node
 (rshunt), added for the first line at slow_cold, the fallback stayed at
 typical even with the starts of VBN_DL and VBP_DL moved to their new values
 (0.45 V and 0.55 V). Without the shunts and with those starts, the operating
-point converges by gmin stepping, without the fallback, at the three corners
-and the three crossings.
+point converged by gmin stepping at the three corners and the three
+crossings, but two of the eight mismatch draws at typical came out NaN. With
+shunts of 10 Gohm the operating point converges by gmin stepping at the
+three corners, the three crossings and both of those draws (operating-point
+runs of the skew deck).
