@@ -626,3 +626,62 @@ the difference. The cause is not found. The model's release is now the
 instant at which the switch's current falls to half in the edge run, with the
 one-pole deficit scaled to the fit, which brought slow_cold from 4.9 % to
 1.44 % of full scale.
+
+Fine step with a half-VDDL trip
+-------------------------------
+
+The first stage built to the plan discharged a 4.1 fF MIM capacitor and the
+gates on B with 25 fingers of the VBN_DL diode (about 250 uA) through a
+swing from VDDL to the trip of a balanced restoring inverter (0.51 to 0.52 of
+VDDL at every corner). The skew bench read a mean step of 109.6 ps at
+typical, 149.4 ps at slow_cold and 85.7 ps at fast_hot (schematic), and the
+stage breakdown gave an unstarved share of 0.56 at typical. In this kit an
+inverter with a fanout of one takes 26 ps at typical and 42 ps at slow_cold,
+and a restoring inverter fed by a ramp of 8 mV/ps needs its input 0.2 V to
+0.3 V past its trip before its output swings, so switch turn-on and the
+restoring inverter took 55 ps to 65 ps of each step at typical over every
+sizing tried (inverters of 1 um to 12 um, switches of 1 um to 8 um, positive
+feedback from the output into N or through a capacitor from the tap).
+A step of 92 ps then leaves the starved part well under half of the step,
+and an unstarved share of 0.25 was not reached. The line now runs its
+starving devices at a lower current density behind wider switches (see the
+next note). It reads steps of 83.6 ps to 94.4 ps at typical, 112.3 ps to
+125.8 ps at slow_cold and 67.5 ps to 77.6 ps at fast_hot with an unstarved
+share of 0.61 at typical (skew bench, schematic), inside the rows' limits
+but not inside 72 ps to 118 ps, so the spread is listed with the open rows.
+
+Starving current set by the switch
+----------------------------------
+
+With 2 um to 4 um switches the switch, not the starving device, set the
+current at slow_cold: in a 12-stage run N sat at 0.12 V to 0.16 V, the
+starving NMOS left saturation, and the current came out 14 % below typical
+and 24 % below fast_hot. On the skew bench this stretched the starved part of
+the step by 22 % at slow_cold instead of leaving it flat. The switches are
+now 6 um, the starving NMOS has 56 fingers at about 3.5 uA each, and the
+VBN_DL diode is four short fingers, which held the current within 2 % over
+the three corners in the 12-stage run.
+
+Skew bench lost the stage's nodes
+---------------------------------
+
+The first skew run with the stage breakdown stopped at its write command,
+because ngspice read the node name xline.x[16] as the vector xline.x with an
+index. The bench now saves and writes the stage's nodes by their quoted
+names, which the raw file keeps as v("xline.x[16]").
+
+Skew bench operating point at typical
+-------------------------------------
+
+With the new line, the skew bench's operating point failed gmin and source
+stepping at typical and fell back to ngspice's transient operating point,
+which then stopped with "timestep too small". Run alone, the bias block and
+the delay line each converged at once. With the 1 Tohm shunts on every node
+(rshunt), added for the first line at slow_cold, the fallback stayed at
+typical even with the starts of VBN_DL and VBP_DL moved to their new values
+(0.45 V and 0.55 V). Without the shunts and with those starts, the operating
+point converged by gmin stepping at the three corners and the three
+crossings, but two of the eight mismatch draws at typical came out NaN. With
+shunts of 10 Gohm the operating point converges by gmin stepping at the
+three corners, the three crossings and both of those draws (operating-point
+runs of the skew deck).
