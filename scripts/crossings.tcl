@@ -1,5 +1,5 @@
-# The crossings of one bench run one after the other, because every run of a
-# bench empties its run folder. Different benches run side by side.
+# Every run gets a folder of its own, and at most runLimit of them run side by
+# side, the skew runs first since they take longest.
 
 set config bench/crossings.toml
 set crossings {slow_cold ff_low_hot ss_passives_bcs ff_passives_wcs}
@@ -20,15 +20,40 @@ set blocks {
     supply_switch powerdown
 }
 set logFolder build/crossings
+set runLimit 6
 
-# one bench at its crossings, one after the other
-proc bench_script {bench crossings} {
+# one bench at one crossing, in its own run folder
+proc run_command {bench crossing} {
     global config logFolder
-    set lines {}
-    foreach crossing $crossings {
-        lappend lines "signoff sim $config $bench --corner $crossing --samples 0 > $logFolder/$bench.$crossing.log 2>&1 || true"
+    return "signoff sim $config $bench --corner $crossing --samples 0\
+        --out $logFolder/runs/$bench.$crossing > $logFolder/$bench.$crossing.log 2>&1 || true"
+}
+
+proc start_next {} {
+    global queue running
+    if {[llength $queue] == 0} {
+        return
     }
-    return [join $lines \n]
+    set queue [lassign $queue job]
+    set pipe [open [list |sh -c [run_command {*}$job]] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list finish $pipe]
+    incr running
+}
+
+proc finish {pipe} {
+    global running done
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    catch {close $pipe}
+    incr running -1
+    start_next
+    if {$running == 0} {
+        set done 1
+    }
 }
 
 # verdicts: signoff's 'row NAME, VERDICT: FIGURE' lines, or the figures alone
@@ -62,18 +87,21 @@ foreach {block bench} $blocks {
 
 # -report writes the table again from the logs of the last run
 if {$argv ne "-report"} {
+    file delete -force $logFolder
     file mkdir $logFolder
-    foreach file [glob -nocomplain $logFolder/*] {
-        file delete $file
+    set queue {}
+    foreach bench [concat skew [lsearch -all -inline -not $benches skew]] {
+        foreach crossing $crossings {
+            lappend queue [list $bench $crossing]
+        }
     }
-    set pipes {}
-    foreach bench $benches {
-        puts "crossings: $bench at [join $crossings {, }]"
-        lappend pipes [open [list |sh -c [bench_script $bench $crossings]] r]
+    puts "crossings: [llength $queue] runs, at most $runLimit at a time"
+    set running 0
+    set done 0
+    for {set slot 0} {$slot < $runLimit} {incr slot} {
+        start_next
     }
-    foreach pipe $pipes {
-        close $pipe
-    }
+    vwait done
 }
 
 set failures 0
