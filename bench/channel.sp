@@ -27,6 +27,15 @@ xdut pd out vrst vref vcm iref pwrdn seq_rst_n seq_laser seq_hold seq_ready
 + vdda vddd vddl vss isslume
 vground vss 0 0
 
+* operating point with the sequencer's outputs still low: INT floats and the
+* auto-zero phase logic is bistable, and slow_cold fell back on a transient
+* operating point until the bias lines and that logic had nodesets and every
+* node 1 Tohm. INT then starts near ground, and the wake count resets it to
+* VRST long before the first window.
+.option rshunt=1e12
+.nodeset v(xdut.vbn)=0.47 v(xdut.vbp)=0.44 v(xdut.vcasn)=0.47 v(xdut.vcasp)=0.36 v(iref)=0.52
+.nodeset v(xdut.xamp.azb)={vddd} v(xdut.xamp.azp)=0 v(xdut.xamp.p1)=0 v(xdut.xamp.p2)={vddd}
+
 * pins
 vrst_n seq_rst_n_source 0 pwl(0 0 20n 0 20.1n {vddd})
 rrst_n seq_rst_n_source seq_rst_n 100
