@@ -59,12 +59,22 @@ proc plots::write {path text} {
     file rename -force $path.tmp $path
 }
 
-# fine skew: the post script's delay from the fall of IN to the fall of RST_G
-proc plots::fine_skew {runs} {
+# fine skew: the post script's delay from the fall of IN to the fall of RST_G,
+# at the corners and, from the runs of make crossings, at the crossings
+proc plots::fine_skew {runs {crossingRuns ""}} {
     variable corners
-    set text ""
+    set folders {}
     foreach corner $corners {
-        set path [source_file [folder $runs skew $corner] post.log]
+        lappend folders $corner [folder $runs skew $corner]
+    }
+    if {$crossingRuns ne ""} {
+        foreach crossing {ff_low_hot ss_passives_bcs ff_passives_wcs} {
+            lappend folders $crossing [folder [file join $crossingRuns skew.$crossing spec] skew $crossing]
+        }
+    }
+    set text ""
+    foreach {name folder} $folders {
+        set path [source_file $folder post.log]
         set delays {}
         foreach line [lines $path] {
             if {[regexp {^code\s+(\S+)\s+delay\s+(\S+)\s+ps$} $line -> code delay]} {
@@ -77,7 +87,7 @@ proc plots::fine_skew {runs} {
         if {[llength $delays] != 32} {
             error "$path: [llength $delays] code delays, expected 32"
         }
-        append text "# $path\ncode $corner\n"
+        append text "# $path\ncode $name\n"
         foreach delay $delays code [lsearch -all $delays *] {
             append text [format "%d %.4f\n" $code [expr {$delay / 1e3}]]
         }
@@ -262,14 +272,18 @@ if {[file normalize $argv0] ne [file normalize [info script]]} {
 }
 
 if {[catch {
-    if {[llength $argv] != 3} {
-        error "usage: plots.tcl fine_skew|wake|noise|model RUNS OUTPUT"
+    if {[llength $argv] != 3 && !([llength $argv] == 4 && [lindex $argv 0] eq "fine_skew")} {
+        error "usage: plots.tcl fine_skew|wake|noise|model RUNS OUTPUT, or fine_skew RUNS OUTPUT CROSSINGS"
     }
-    lassign $argv figure runs output
+    lassign $argv figure runs output crossingRuns
     if {$figure ni {fine_skew wake noise model}} {
         error "no figure '$figure' (have fine_skew, wake, noise, model)"
     }
-    plots::write $output [plots::$figure $runs]
+    if {$figure eq "fine_skew"} {
+        plots::write $output [plots::fine_skew $runs $crossingRuns]
+    } else {
+        plots::write $output [plots::$figure $runs]
+    }
 } message]} {
     puts stderr "plots: $message"
     exit 1

@@ -97,6 +97,27 @@ test plots-skew-garbled {a delay that is not a number fails} -body {
     lindex [run_plots fine_skew $runs] 0
 } -result 1
 
+test plots-skew-crossings {the crossings of make crossings follow the corners under their names} -body {
+    set runs [skew_runs skew_crossings]
+    set crossings [file join $runs crossings]
+    skew_log [file join $crossings skew.ff_low_hot spec skew ff_low_hot post.log] 700 85
+    skew_log [file join $crossings skew.ss_passives_bcs spec skew ss_passives_bcs post.log] 1250 125
+    skew_log [file join $crossings skew.ff_passives_wcs spec skew ff_passives_wcs post.log] 650 75
+    set output [file join $runs out.dat]
+    set status [catch {exec tclsh [file join $::scripts plots.tcl] fine_skew $runs $output $crossings 2>@1} printed]
+    set channel [open $output]
+    set data [read $channel]
+    close $channel
+    list $status [regexp -all {(?n)^code } $data] [lindex [block $data "code ss_passives_bcs"] end]
+} -result {0 6 {31 5.1250}}
+
+test plots-skew-crossing-missing {a crossing without its run folder fails and names it} -body {
+    set runs [skew_runs skew_crossing_missing]
+    set status [catch {exec tclsh [file join $::scripts plots.tcl] fine_skew $runs \
+        [file join $runs out.dat] [file join $runs crossings] 2>@1} printed]
+    list $status [string match "*no run folder */skew.ff_low_hot/spec/skew/ff_low_hot*" $printed]
+} -result {1 1}
+
 # wake
 
 proc wake_runs {name {values {0.5004 0.5}}} {
