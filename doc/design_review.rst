@@ -307,3 +307,103 @@ run that now covers it.
        COARSE 127 and starts one case from VDDL at 0 V with the OTA's
        inverting input at 0 V.
      - wake bench at every corner
+
+Review of the landed channel
+----------------------------
+
+D1 and D2 were found in the runs of the landed channel, the CI run of a clean
+clone and the model bench rerun at fast_hot with the sequencer's outputs
+saved. The plan was then changed, and one reader with only the requirements
+and the changed plan worked through the change (E1 to E6).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 10 26 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The co-simulated sequencer gained cycles without any error. In the
+       model bench's transistor sweep at fast_hot one window was 499 cycles
+       long, one HOLD lasted 198 ns, and one window was held as if COARSE
+       were one less (686.5 mV against the model's 509.7 mV, the whole of a
+       44.19 % FS miss). Every whole-channel log held 2 to 8 d_cosim warnings
+       that no script read.
+     - serious
+     - Every co-simulated run audits its sequencer's edges against the RTL's
+       cycles and is void on a slip. The clock is made inside the logic's
+       Verilator build, so no clock edge crosses d_cosim.
+     - the edge audit in every co-simulated run (channel, wake, active and
+       model benches at every corner, and make typ, make accuracy and the
+       seq_cosim deck), with tests of a slipped cycle, a late edge, a window
+       of 501 cycles and a missing output; no run void at any corner in the
+       CI run
+   * - D2
+     - The fine step spread by 1.86 over the corners (136.6 ps at slow_cold,
+       73.4 ps at fast_hot) after three sizings of one topology. The
+       restoring inverter tripped once the starved node had fallen by about
+       abs(Vtp), and the unstarved 45 % of the step scaled like an inverter
+       delay.
+     - serious
+     - Each stage discharges its node and a MIM capacitor from VDDL to the
+       half-VDDL trip of a balanced restoring inverter with a current from
+       the VBN_DL mirror, behind switches wide enough that the starving
+       device sets the current. The unstarved share still reads 0.61 at
+       typical, not 0.25, because switch turn-on and the restoring inverter
+       take 55 ps to 65 ps of each step in this kit. The steps now meet
+       65 ps to 130 ps at every corner and crossing but not the 72 ps to
+       118 ps aimed at, which is listed as open.
+     - skew bench at every corner and over 8 mismatch samples,
+       make crossings
+   * - E1
+     - The clock-locked fallback could not centre the step. Locking all 31
+       steps to one period gives 64.5 ps, and two periods give 116 to 129 ps,
+       which mismatch takes past 130 ps.
+     - serious
+     - The fallback locks the span from tap 0 to tap 22 to one period
+       (90.9 ps a step).
+     - not built. The fallback was not built, because the
+       changed stage meets the rows' limits at every corner and crossing
+   * - E2
+     - A cycle check of every window would have voided the wake bench,
+       because PWRDN parks the sequencer at once and no window around a
+       wake is 500 cycles long.
+     - serious
+     - Windows are checked from one LASER rise to the next with READY high,
+       the wake count as 400 cycles from the synchronised PARK_N release
+       within one cycle, and the power-down interval is not checked.
+     - the edge audit in the wake bench at every corner, and its tests
+   * - E3
+     - Outputs played back from a separate logic run would have to assume
+       PARK_N's release, and the check would compare the playback with the
+       run that made it, so it could never fail.
+     - serious
+     - The logic acts live in every run, and no playback is used.
+     - channel, wake, active and model benches
+   * - E4
+     - Near the laser edge the held output moves 0.15 to 0.18 mV per ps, so
+       1 % of full scale is 23 to 26 ps of release time, and RST_G's
+       mid-swing comes 20 to 40 ps after the reset switch stops conducting.
+     - serious
+     - The model releases PD where the reset switch's current has fallen to
+       half in an edge run at the same corner, 15 ps to 41 ps ahead of
+       RST_G's mid fall over the corners.
+     - model bench at every corner, met at fast_hot and
+       missed at typical and slow_cold, which is listed as open
+   * - E5
+     - The unstarved share of the step had two limits.
+     - moderate
+     - One limit, 0.25 or less at typical.
+     - skew bench, which prints the unstarved share at each
+       corner (0.61 at typical, above the limit, listed as open)
+   * - E6
+     - With the fallback built, a five-trial approximation in the wake count
+       could leave VBN_DL settling, and at COARSE 127 the decay has gone, so
+       fine errors would be invisible.
+     - moderate
+     - With the fallback built, the wake bench's first window also runs at
+       COARSE 2 with the 15 ns decay.
+     - not built, since the fallback was not built
