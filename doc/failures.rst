@@ -685,3 +685,16 @@ crossings, but two of the eight mismatch draws at typical came out NaN. With
 shunts of 10 Gohm the operating point converges by gmin stepping at the
 three corners, the three crossings and both of those draws (operating-point
 runs of the skew deck).
+
+Transient operating point of the linearity and channel benches
+---------------------------------------------------------------
+
+At slow_cold the linearity bench found its operating point only through
+ngspice's transient fallback, and the channel bench did too (90 s of each
+run), because the auto-zero phase logic in the amplifier is bistable at DC
+and, in the channel, INT floats while the sequencer's outputs start low. Both
+benches now set nodesets of the bias lines and of that logic, and shunt every
+node with 1 Tohm, so gmin stepping converges at every corner. In the channel
+INT then starts near ground, and the wake count resets it to VRST long before
+the first window (lifetime error 0.184 % at typical and 0.062 % at
+slow_cold on the channel bench, against 0.191 % and 0.064 % before).
