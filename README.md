@@ -38,7 +38,8 @@ Every figure below comes from the CI run of `make check` on a clean clone of
 the code that this table describes (`signoff run signoff/isslume.toml`).
 "Extracted" means that the amplifier was simulated from its extracted layout
 (capacitance only) and every other block from its schematic. The sequencer
-runs as RTL under d_cosim with its output stages as transistors. The worst
+runs as RTL under d_cosim with its output stages as transistors, and every
+run that co-simulates it audits its edges against the RTL's cycles. The worst
 corner is given where the row holds at every corner. Rows that miss are
 listed in `signoff/pending`.
 
@@ -46,24 +47,24 @@ listed in `signoff/pending`.
 |---|---|---|---|---|---|
 | read noise at INT, 85 C | 90 uV max | 72.3 uV | 74.2 uV (fast_hot) | extracted, .noise estimate | met |
 | read noise, stretch | 70 uV max | 72.3 uV | 74.2 uV (fast_hot) | extracted, .noise estimate | stretch, missed |
-| INL at the hold instant | 0.2 % FS max | 0.037 % | 0.086 % (fast_hot) | extracted | met |
+| INL at the hold instant | 0.2 % FS max | 0.037 % | 0.085 % (fast_hot) | extracted | met |
 | gate-edge time constant | 500 ps max | 286 ps | 324 ps (fast_hot) | extracted | met |
-| fine skew, smallest step | 65 ps min | 83.5 ps | 65.8 ps (fast_hot) | schematic | met |
-| fine skew, largest step | 130 ps max | 97.5 ps | 136.6 ps (slow_cold) | schematic | missed at slow_cold |
-| fine skew range | 2000 ps min | 2777 ps | 2167 ps (fast_hot) | schematic | met |
-| smallest step, 8 mismatch samples | 65 ps min | 66.9 ps | | schematic | met |
-| largest step, 8 mismatch samples | 130 ps max | 111.7 ps | | schematic | met |
-| range, 8 mismatch samples | 2000 ps min | 2580 ps | | schematic | met |
-| wake-up to a settled first sample, COARSE 127 | 2 us max | 1.717 us | 1.745 us (slow_cold) | extracted | met |
+| fine skew, smallest step | 65 ps min | 82.8 ps | 66.4 ps (fast_hot) | schematic | met |
+| fine skew, largest step | 130 ps max | 94.1 ps | 125.8 ps (slow_cold) | schematic | met |
+| fine skew range | 2000 ps min | 2699 ps | 2249 ps (fast_hot) | schematic | met |
+| smallest step, 8 mismatch samples | 65 ps min | 71.3 ps | | schematic | met |
+| largest step, 8 mismatch samples | 130 ps max | 112.7 ps | | schematic | met |
+| range, 8 mismatch samples | 2000 ps min | 2642 ps | | schematic | met |
+| wake-up to a settled first sample, COARSE 127 | 2 us max | 1.719 us | 1.745 us (slow_cold) | extracted | met |
 | power-down current, fast_hot, CLK stopped | 2 uA max | | 0.461 uA | extracted, sequencer as standard cells | met |
-| active current, typical | 0.7 mA max | 0.486 mA | | extracted, routed sequencer in OpenSTA | met |
-| lifetime from the whole channel, typical | 2 % max | 0.191 % | | extracted | met |
-| lifetime from the whole channel | 3 % max | 0.191 % | 0.313 % (fast_hot) | extracted | met |
+| active current, typical | 0.7 mA max | 0.487 mA | | extracted, routed sequencer in OpenSTA | met |
+| lifetime from the whole channel, typical | 2 % max | 0.184 % | | extracted | met |
+| lifetime from the whole channel | 3 % max | 0.184 % | 0.314 % (fast_hot) | extracted | met |
 | amplifier phase margin | 60 deg min | 74.6 deg | 68.4 deg (slow_cold) | extracted | met |
 | bias start-up | 5 us max | 1.01 us | 1.09 us (slow_cold) | extracted | met |
 | offset after auto-zero, sigma | reported | 0.025 mV | | extracted, 8 samples | reported |
-| model against transistors | 1 % FS max | 2.27 % | 44.2 % (fast_hot) | model and extracted | missed |
-| lifetime from the model, stretch | 5 % max | 0.017 % | 0.169 % (slow_cold) | model | stretch, met |
+| model against transistors | 1 % FS max | 2.149 % | 2.149 % (typical) | model and extracted | missed at typical and slow_cold |
+| lifetime from the model, stretch | 5 % max | 0.023 % | 0.023 % (typical) | model | stretch, met |
 | sequencer testbench failures | 0 | 0 | | RTL and model in Icarus | met |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
 | setup slack, slow and fast, 5 % derate | 0 ns min | | 0.483 ns (slow) | routed sequencer | met |
@@ -72,12 +73,18 @@ listed in `signoff/pending`.
 
 The amplifier's own configuration, `signoff/amplifier.toml`, ends SIGNOFF PASS
 in the same run: zero DRC errors, an LVS match, extraction, its LEF, and its
-phase margin at every corner. The active current is 265.7 uA of analog blocks
-and output stages from a transistor run of two windows and 220.1 uA of
-sequencer logic from OpenSTA on the routed netlist with its extracted
-parasitics. The model's agreement is given point by point in the datasheet,
-the crossings are in doc/crossings.rst, and the long lifetime run on the
-model is in doc/lifetime.rst.
+phase margin at every corner. signoff/isslume.toml ends SIGNOFF OPEN, with the
+model's agreement (2.149 % of full scale at typical, 1.435 % at slow_cold and
+0.336 % at fast_hot) as its only failed row, and its four planted faults
+caught. Every co-simulated run passed its edge audit at every corner, with 2
+to 13 d_cosim warnings a run. The active current is 267.2 uA of analog
+blocks and output stages from a transistor run of two windows and 220.1 uA
+of sequencer logic from OpenSTA on the routed netlist with its extracted
+parasitics. These figures come from the CI run of commit 439c7ca; the commits
+after it change only documents, plots and the plots' tests. The model's
+agreement is given point by point in the datasheet, the crossings are in
+doc/crossings.rst, and the long lifetime run on the model is in
+doc/lifetime.rst.
 
 ## Running it
 
@@ -93,9 +100,22 @@ gnuplot-nox). The kit is found through `PDK_ROOT`. Only a run
 whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
+The Verilator build of the sequencer makes its own 500 MHz clock (rising at
+1 ns and every 2 ns after), so no clock edge crosses d_cosim. d_cosim cannot
+take back a time step that ngspice rejects, and with the clock passed in from
+the event domain a rejected step could add a cycle without any error. Every
+co-simulated run therefore passes its record through an edge audit
+(scripts/edge_audit.tcl): each window from one LASER rise to the next with
+READY high must be exactly 500 cycles, each edge of LASER, RST, AZ, GATE, ISO
+and HOLD must land on the cycle that the RTL gives it for the window's
+COARSE, and the wake count must last 400 cycles from the synchronised PARK_N
+release, within one cycle. A run that fails the audit gives no figure, so its
+row fails. Each run also prints its count of d_cosim's "XSPICE time is behind
+vtime" warnings, which the audit shows to be harmless in the present set-up.
+
 | Command | What it runs |
 |---|---|
-| `make typ SKEW=12` | the whole channel at typical, prints the held output (about 5 CPU minutes) |
+| `make typ SKEW=12` | the whole channel at typical, prints the held output (about 8 CPU minutes) |
 | `make check` | the test command: builds everything, runs the Tcl tests and `signoff run` on every configuration in signoff/ |
 | `make corners` | `signoff run signoff/isslume.toml`: the three corners and the fixed-seed mismatch rows |
 | `make layout` | draws the amplifier core with Magic into build/layout and writes its LEF |
@@ -136,36 +156,40 @@ the open items.
 
 ## CI time
 
-The final `.ci/run` on a clean clone took 30.7 minutes of wall time and 184
-CPU minutes on 8 cores. The figures below are the summed wall times of each
-bench's runs in that `signoff run`, on a fully loaded machine, taken from the
-run folders' first and last files. They overstate the CPU time of a quiet
-run, and they understate the model, lifetime and wake benches, which run two
-or three ngspice processes side by side.
+The `.ci/run` on a clean clone of commit 439c7ca took 42.7 minutes of wall
+time and 264 CPU minutes (user and system time of the whole run) on 8 cores,
+over the 30 minutes and 200 CPU minutes that CI aims at, which is listed in
+signoff/pending. On a machine with 2 cores the same run would take over two
+hours. The table gives, for each bench, the wall time of its runs in that
+`signoff run`, summed over the runs and taken from the first and last files
+of each run folder, and for the benches that print ngspice's own accounting
+the elapsed time of every ngspice process, summed. The machine ran with a
+load average of 11 to 14 for most of the run, so the wall times overstate
+the CPU time of a quiet run.
 
-| Bench | Runs | Minutes, all runs |
-|---|---|---|
-| skew | 3 corners and 8 mismatch samples | 66.5 |
-| wake | 3 corners, 3 cases each side by side | 27.2 |
-| channel | 3 corners | 25.0 |
-| model | 3 corners, block runs beside the transistor sweep | 17.1 |
-| lifetime | 3 corners, block runs side by side | 10.6 |
-| inl | 3 corners | 10.0 |
-| active | typical, with OpenSTA on the routed sequencer | 9.3 |
-| gate_edge | 3 corners | 7.6 |
-| powerdown | fast_hot | 3.6 |
-| offset | 8 mismatch samples | 2.1 |
-| flow | one run of the stock OpenROAD flow | 1.9 |
-| stability, noise, startup | 3 corners each | 2.6 |
-| seq, seq_reset | one each | under 0.1 |
+| Bench | Runs | Wall minutes, all runs | ngspice minutes, every process |
+|---|---|---|---|
+| skew | 3 corners and 8 mismatch samples | 98.2 | |
+| wake | 3 corners, 3 cases each side by side | 33.7 | 86.7 |
+| model | 3 corners, block runs beside the transistor sweep | 31.1 | 23.8 (sweep and block runs with accounting) |
+| channel | 3 corners | 27.1 | 27.1 |
+| lifetime | 3 corners, block runs side by side | 18.2 | |
+| inl | 3 corners | 11.3 | |
+| gate_edge | 3 corners | 8.9 | |
+| active | typical, with OpenSTA on the routed sequencer | 6.9 | 6.9 |
+| flow | one run of the stock OpenROAD flow | 3.5 | |
+| offset | 8 mismatch samples | 2.3 | |
+| powerdown | fast_hot | 1.9 | |
+| stability, noise, startup | 3 corners each | 2.8 | |
+| seq, seq_reset | one each | under 0.1 | |
 
 The build before it (netlists, layout, the sequencer's d_cosim images,
 synthesis and one run of the flow for the active current) and the Tcl tests
-took 2.4 minutes, and the four planted faults of signoff/isslume.toml another
-3.7 minutes of wall time. The amplifier's configuration (drc, lvs, pex, lef,
-its stability row and its fault) took under a minute. The benches `typ`,
-`seq_cosim` and `accuracy` are not run by `signoff run`, because no row uses
-them.
+took 3.5 minutes, the amplifier's configuration (drc, lvs, pex, lef, its
+stability row and its fault) about a minute, the rows of
+signoff/isslume.toml 32.9 minutes and its four planted faults another
+5.2 minutes of wall time. The benches `typ`, `seq_cosim` and `accuracy` are
+not run by `signoff run`, because no row uses them.
 
 ## Layout of the project
 
