@@ -46,8 +46,10 @@ Block diagram
        (4 um) from PD to INT, 2 pF MIM integration capacitor C_INT, and 20 pF
        of MIM decoupling on VRST.
    * - delay_line
-     - 32 current-starved inverter stages on VDDL, one tap each, biased from
-       the bias block.
+     - 32 non-inverting stages on VDDL, one tap each. On the release edge
+       each stage discharges its node and a 2.35 fF MIM capacitor from VDDL
+       with about 200 uA from the VBN_DL mirror, through a 6 um switch, to
+       the half-VDDL trip of a balanced restoring inverter.
    * - tap_mux
      - Selects the tap of code FINE as the delayed reset.
    * - reset_driver
@@ -269,7 +271,7 @@ Characteristics
 ---------------
 
 Figures from the CI run of ``signoff run signoff/isslume.toml`` on a clean
-clone, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
+clone of commit 439c7ca, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
 fast_hot (ff, 1.32 V, 85 C). "Extracted" means that the amplifier is
 simulated from its extracted layout (capacitance only) and every other block
 from its schematic. The fine-skew bench holds no amplifier, so its rows are
@@ -300,7 +302,7 @@ below the table.
      - 0.2 max
      - 0.037
      - 0.065
-     - 0.086
+     - 0.085
      - % FS
      - extracted
    * - Gate-edge time constant
@@ -312,56 +314,63 @@ below the table.
      - extracted
    * - Fine skew, smallest step
      - 65 min
-     - 83.5
-     - 116.2
-     - 65.8
+     - 82.8
+     - 112.0
+     - 66.4
      - ps
      - schematic
    * - Fine skew, largest step
      - 130 max
-     - 97.5
-     - 136.6
-     - 73.4
+     - 94.1
+     - 125.8
+     - 78.0
      - ps
      - schematic
    * - Fine skew range, code 0 to 31
      - 2000 min
-     - 2777
-     - 3941
-     - 2167
+     - 2699
+     - 3649
+     - 2249
      - ps
      - schematic
+   * - Fine skew, unstarved share of a stage
+     -
+     - 0.605
+     - 0.692
+     - 0.536
+     -
+     - schematic
    * - Insertion delay, code 0
-     - 
-     - 0.84
-     - 1.37
-     - 0.59
+     -
+     - 0.85
+     - 1.38
+     - 0.60
      - ns
      - schematic
    * - Wake-up, PWRDN release to a settled first sample, COARSE 127
      - 2 max
-     - 1.717
+     - 1.719
      - 1.745
-     - 1.705
+     - 1.707
      - us
      - extracted
    * - Power-down current, CLK stopped
      - 2 max
-     - 
-     - 
+     -
+     -
      - 0.461
      - uA
      - extracted
    * - Active current, one window per microsecond
      - 0.7 max
-     - 0.486
-     - 
-     - 
+     - 0.487
+     -
+     -
      - mA
      - extracted, routed sequencer
    * - Lifetime error, whole channel, 15 ns
      - 2 max (typical), 3 max
-     - 0.19
+     - 0.18
      - 0.06
      - 0.31
      - %
@@ -382,30 +391,59 @@ below the table.
      - extracted
    * - Model against transistors, held output
      - 1 max
-     - 2.27
-     - 4.71
-     - 44.19
+     - 2.15
+     - 1.44
+     - 0.34
      - % FS
      - model and extracted
    * - Lifetime error, model, 15 ns (stretch)
      - 5 max
      - 0.02
-     - 0.17
-     - 0.01
+     - 0.003
+     - 0.02
      - %
      - model
 
-Missed in that run: the largest fine skew step at slow_cold (136.6 ps against
-130 ps), the model's agreement with the transistors at every corner (2.27 %,
-4.72 % and 44.2 % of full scale against 1 %, see below) and the stretch goal
-of 70 uV for the read noise. The insertion delay comes from the skew bench's
-separate print at each corner.
+Missed in that run: the model's agreement with the transistors at typical and
+slow_cold (2.15 % and 1.44 % of full scale against 1 %, see below) and the
+stretch goal of 70 uV for the read noise. The insertion delay, the unstarved
+share and the current of the fine-skew path come from the skew bench's
+separate prints at each corner.
 
 With device mismatch (eight fixed-seed samples at typical, schematic), the
-smallest fine skew step lies between 66.9 ps and 78.7 ps, the largest
-between 96.2 ps and 111.7 ps and the range between 2580 ps and 2904 ps, all
+smallest fine skew step lies between 71.3 ps and 83.5 ps, the largest
+between 98.7 ps and 112.7 ps and the range between 2642 ps and 2880 ps, all
 within their limits. The offset after auto-zero, referred to INT, has a
 sigma of 0.025 mV over the same eight samples (reported only).
+
+Fine skew
+---------
+
+Each stage of the delay line discharges its node from VDDL to the trip of a
+balanced restoring inverter, which sits at 0.51 to 0.52 of VDDL at every
+corner, with about 200 uA from the VBN_DL mirror. The node holds a 2.35 fF
+MIM capacitor beside the gates and drains on it. The starved ramp is only
+part of each step, because switch turn-on and the restoring inverter take
+55 ps to 65 ps of it at typical (an unstarved share of 0.605), so the step
+still follows the inverters' speed and spreads from 66.4 ps at fast_hot to
+125.8 ps at slow_cold. The steps meet the specification's 65 ps to 130 ps at
+every corner and at the crossings (doc/crossings.rst), but with less margin
+than the 72 ps to 118 ps aimed at, and the clock-locked starving current of
+the plan's fallback is not built.
+
+The step falls slowly as IREF rises. Skew bench runs at typical with IREF
+changed by hand in the deck gave a mean step of 89.7 ps at 9 uA, 87.1 ps at
+10 uA and 84.9 ps at 11 uA (-2.4 ps per uA, a relative sensitivity of
+-0.27), with steps of 86.3 ps to 93.0 ps and 80.4 ps to 91.0 ps at the two
+ends. These runs were made on the final sizing before the skew bench's node
+shunts were changed to 10 Gohm, not in CI.
+
+The release edge uses VBN_DL alone. VBP_DL starves only the gate-end edge,
+and its diode sits on VDDD while the line runs on VDDL behind the header. In
+the CI run's skew bench VDDD stands 26 mV to 29 mV above VDDL on average and
+46 mV to 74 mV at the sequencer's clock edges over the corners. The
+fine-skew path draws 6.3 uA at typical and 8.4 uA at the other corners with
+one window per microsecond.
 
 Sequencer
 ---------
@@ -429,14 +467,16 @@ Real-number model
 -----------------
 
 The model (model/isslume.sv) integrates the photocurrent on PD and INT,
-opens the reset switch with the gate-edge time constant after the release
-path's delay and the fine delay of the loaded code, shares charge at release
-and at the hold instant, amplifies with the gain and offset that auto-zero
-leaves and settles OUT with one time constant, and samples OUT onto the
-ADC's capacitor at HOLD's fall with the sampling gate's pedestal. Read noise
-is added as seeded Gaussian samples of the noise bench's figure. Every
-parameter comes from block runs that the model bench makes at the same
-corner (extracted amplifier, every other block from its schematic).
+opens the reset switch with the gate-edge time constant at the instant where
+the switch's current has fallen to half in an edge run (15 ps to 41 ps ahead
+of RST_G's mid fall over the corners), shares charge at release and at the
+hold instant, amplifies with the gain and offset that auto-zero leaves and
+settles OUT with one time constant, and samples OUT onto the ADC's capacitor
+at HOLD's fall with the sampling gate's pedestal, which a gain run takes
+through the amplifier's own output. Read noise is added as seeded Gaussian
+samples of the noise bench's figure. Every parameter comes from block runs
+that the model bench makes at the same corner (extracted amplifier, every
+other block from its schematic).
 
 .. list-table::
    :header-rows: 1
@@ -449,96 +489,103 @@ corner (extracted amplifier, every other block from its schematic).
      - Transistors (mV)
      - Difference (mV, % FS)
    * - typical
-     - 2, 1
-     - 0.89
-     - 591.6
-     - 600.7
-     - -9.1 (2.27 %)
-   * - typical
-     - 1, 30
-     - 1.40
-     - 522.1
-     - 523.1
-     - -1.0 (0.25 %)
-   * - typical
      - 3, 0
-     - 2.81
-     - 488.0
-     - 488.5
-     - -0.5 (0.12 %)
+     - 2.83
+     - 487.5
+     - 488.3
+     - -0.8 (0.20 %)
+   * - typical
+     - 2, 1
+     - 0.91
+     - 587.3
+     - 595.9
+     - -8.6 (2.15 %)
+   * - typical
+     - 2, 7
+     - 1.41
+     - 520.4
+     - 522.2
+     - -1.8 (0.45 %)
    * - typical
      - 17, 0
-     - 30.81
-     - 332.0
+     - 30.82
+     - 331.9
      - 331.8
-     - +0.2 (0.05 %)
+     - +0.1 (0.03 %)
+   * - slow_cold
+     - 3, 0
+     - 3.33
+     - 468.0
+     - 468.7
+     - -0.7 (0.17 %)
    * - slow_cold
      - 1, 14
-     - 0.97
-     - 557.4
-     - 576.3
-     - -18.9 (4.72 %)
+     - 0.88
+     - 586.7
+     - 589.1
+     - -2.3 (0.58 %)
    * - slow_cold
-     - 1, 18
-     - 1.44
-     - 507.6
+     - 1, 19
+     - 1.43
+     - 504.8
      - 510.5
-     - -2.9 (0.72 %)
-   * - slow_cold
-     - 3, 0
-     - 3.31
-     - 468.6
-     - 469.2
-     - -0.6 (0.14 %)
+     - -5.7 (1.44 %)
    * - slow_cold
      - 17, 0
-     - 31.31
+     - 31.34
      - 328.8
-     - 328.7
-     - +0.2 (0.04 %)
-   * - fast_hot
-     - 2, 5
-     - 0.90
-     - 636.2
-     - 617.5
-     - +18.7 (4.67 %)
-   * - fast_hot
-     - 2, 12
-     - 1.38
-     - 550.8
-     - 542.0
-     - +8.8 (2.19 %)
+     - 328.6
+     - +0.1 (0.03 %)
    * - fast_hot
      - 3, 0
-     - 2.57
-     - 509.7
-     - 686.5
-     - -176.8 (44.19 %)
+     - 2.58
+     - 508.5
+     - 508.7
+     - -0.2 (0.06 %)
+   * - fast_hot
+     - 2, 4
+     - 0.86
+     - 623.4
+     - 624.8
+     - -1.3 (0.34 %)
+   * - fast_hot
+     - 2, 11
+     - 1.35
+     - 545.3
+     - 544.2
+     - +1.1 (0.28 %)
    * - fast_hot
      - 17, 0
-     - 30.57
-     - 335.2
-     - 334.9
-     - +0.4 (0.09 %)
+     - 30.58
+     - 335.0
+     - 334.8
+     - +0.2 (0.06 %)
 
 The table gives the held output over the model bench's skew sweep in the CI
-run: one point with the release just before the laser's fall, one just
-after it, and two down the decay. At COARSE 17 the model follows the
-transistors within 0.1 % of full scale at every corner, and at COARSE 3
-within 0.15 % at typical and slow_cold. Near the edge it does not: with the
-release within a few hundred picoseconds of the laser's fall the held output
-moves by about 0.17 mV a picosecond under the laser's 1 mA, and the model's
-treatment of the photodiode while the reset switch opens leaves up to 19 mV
-(4.7 % of full scale). At fast_hot the transistor run held its COARSE 3
-window at 686 mV, as if the gate had opened before the laser's edge, which no
-other corner shows and which is not explained. The model's agreement row is
-therefore missed and listed as open.
+run: one point down the decay at COARSE 3, one with the release just before
+the laser's fall, one just after it, and one late in the decay at COARSE 17.
+Down the decay the model follows the transistors within 0.2 % of full scale
+at every corner. Near the edge the held output moves by about 0.17 mV a
+picosecond under the laser's 1 mA, and the model holds 8.6 mV less than the
+transistors at typical just before the edge and 5.7 mV less at slow_cold
+just after it, so the model's agreement is met at fast_hot only and listed
+as open. The reset switch's switch-off instant agrees between the edge run
+and the transistor sweep within 0.3 ps at every corner, so the release
+instant does not explain the difference.
+
+The transistor sweep co-simulates the sequencer, and, as in every
+co-simulated run, its record passes the edge audit: each window is 500
+cycles long and every edge lands on the cycle that the RTL gives it. The
+sweep logged 13, 11 and 7 of d_cosim's "XSPICE time is behind vtime"
+warnings at typical, slow_cold and fast_hot with no edge out of place.
 
 The lifetime bench runs the model with read noise at each corner, averages
 eight skew sweeps and fits the 15 ns decay log-linearly. In the CI run it
-recovers the lifetime within 0.017 %, 0.169 % and 0.010 % at typical, slow_cold and
-fast_hot. The longer run of ``make lifetime`` at typical (doc/lifetime.rst)
-recovers lifetimes from 2 ns to 30 ns at three signal levels within 1 %.
+recovers the lifetime within 0.023 %, 0.003 % and 0.016 % at typical,
+slow_cold and fast_hot. The longer run of ``make lifetime`` at typical (doc/lifetime.rst)
+recovered lifetimes from 2 ns to 30 ns at three signal levels within 1 %,
+on the model as it stood before its release instant and interval
+integration were changed. It has not been run again since.
 
 Characteristic curves
 ---------------------
@@ -551,9 +598,11 @@ doc/plots.
 .. figure:: plots/fine_skew.png
 
    Delay from the fall of IN to the release of RST_G against the FINE code,
-   insertion delay included, as the skew bench's post script measures it. Every
-   block is simulated from its schematic, in the skew bench's run folders of
-   the CI run of signoff/isslume.toml.
+   insertion delay included, as the skew bench's post script measures it, at
+   the three corners (solid, the skew bench's run folders of the CI run of
+   signoff/isslume.toml) and at the three further crossings (dashed, the run
+   folders of ``make crossings``). Every block is simulated from its
+   schematic.
 
 .. figure:: plots/wake.png
 
@@ -568,7 +617,9 @@ doc/plots.
 
    Read noise at INT at 85 C by phase, and the largest device shares of the
    amplifier and ADC line, where a device outside a corner's eight largest
-   has no bar. The .noise estimate uses the extracted amplifier and the
+   has no bar. Amplifier devices carry their schematic names, with the
+   fingers of the extracted layout added in power, and ADC.XN and ADC.XP are
+   the bench's sampling gate. The .noise estimate uses the extracted amplifier and the
    schematic of every other block, in the noise bench's run folders of the
    CI run of signoff/isslume.toml.
 
