@@ -16,5 +16,6 @@ set key top left Left reverse box opaque
 colours = "#0072B2 #009E73 #D55E00 #CC79A7 #56B4E9 #E69F00"
 
 # corners solid, crossings dashed
+dash(i) = i < 3 ? 1 : 2
 plot for [i=0:5] data index i using 1:2 with linespoints linewidth 1.5 pointtype 7 pointsize 0.5 \
-    dashtype (i < 3 ? 1 : 2) linecolor rgb word(colours, i + 1) title columnheader(2)
+    dashtype dash(i) linecolor rgb word(colours, i + 1) title columnheader(2)
