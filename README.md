@@ -81,7 +81,8 @@ to 13 d_cosim warnings a run. The active current is 267.2 uA of analog
 blocks and output stages from a transistor run of two windows and 220.1 uA
 of sequencer logic from OpenSTA on the routed netlist with its extracted
 parasitics. These figures come from the CI run of commit 439c7ca; the commits
-after it change only documents, plots and the plots' tests. The model's
+after it change only documents, the plots with their script and tests, and
+the text of signoff/pending. The model's
 agreement is given point by point in the datasheet, the crossings are in
 doc/crossings.rst, and the long lifetime run on the model is in
 doc/lifetime.rst.
