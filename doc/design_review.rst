@@ -52,7 +52,8 @@ from the second reading.
    * - R5
      - An analog 500 MHz clock made a whole-channel run take over two hours.
      - serious
-     - The clock is made in the event domain. A 200 ns slice of the channel
+     - The clock is made in the event domain (since moved inside the
+       sequencer's Verilator build, see D1). A 200 ns slice of the channel
        deck was timed at slow_cold before the whole-channel benches were
        written.
      - CI time table in the README; the 200 ns slice at slow_cold was timed
@@ -281,8 +282,10 @@ run that now covers it.
      - The stability bench sets nodesets of the parked auto-zero state, and
        the gate-edge bench starts with ISO parked high, as the sequencer
        parks it. gate_edge and stability now reach their operating point
-       without the transient fallback. channel, inl and skew still fall back
-       on it at some corner, which is listed as open.
+       without the transient fallback. channel, inl and skew fell back on
+       it at some corner until they got nodesets and node shunts of their
+       own later; the wake, active and model decks still do at slow_cold,
+       which is listed as open.
      - signoff's notes in the CI run
    * - C8
      - The whole-channel decks run at reltol 1e-3 and were never compared
@@ -351,8 +354,8 @@ and the changed plan worked through the change (E1 to E6).
      - Each stage discharges its node and a MIM capacitor from VDDL to the
        half-VDDL trip of a balanced restoring inverter with a current from
        the VBN_DL mirror, behind switches wide enough that the starving
-       device sets the current. The unstarved share still reads 0.61 at
-       typical, not 0.25, because switch turn-on and the restoring inverter
+       device sets the current. The unstarved share still reads 0.605 at
+       typical (skew bench, schematic, CI run of 439c7ca), not 0.25, because switch turn-on and the restoring inverter
        take 55 ps to 65 ps of each step in this kit. The steps now meet
        65 ps to 130 ps at every corner and crossing but not the 72 ps to
        118 ps aimed at, which is listed as open.
