@@ -15,11 +15,10 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 .option reltol=1e-3
 
 * Some mismatch draws lose the operating point without a start on every bias
-* line, and two of the eight came out NaN without node shunts. Shunts of
-* 1 Tohm sent the operating point to ngspice's transient fallback at typical,
-* while 10 Gohm (about 0.1 nA a node) converge by gmin stepping at the three
-* corners, the three crossings and those two draws.
-.option rshunt=1e10
+* line. Shunts of 1 Tohm on every node converge by gmin stepping at the three
+* corners and the five crossings, each also at 0 C and 85 C, and in the eight
+* draws, where 10 Gohm and 100 Gohm each came out NaN in one of those cases.
+.option rshunt=1e12
 .nodeset v(vbn)=0.42 v(vbp)=0.6 v(vcasn)=0.42 v(vcasp)=0.53 v(iref)=0.42
 + v(vbn_dl)=0.45 v(vbp_dl)=0.55 v(vb_drv)=0.48
 

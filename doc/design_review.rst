@@ -410,3 +410,9 @@ and the changed plan worked through the change (E1 to E6).
      - With the fallback built, the wake bench's first window also runs at
        COARSE 2 with the 15 ns decay.
      - not built, since the fallback was not built
+   * - F1
+     - Fine step of 64.3 ps at ff, 1.32 V, 0 C and 135.9 ps at ss, 1.08 V,
+       85 C.
+     - serious
+     - 800 um header and 40 pF on VDDL, VBN_DL diode of 0.35 um fingers.
+     - skew rows at both crossings, in CI

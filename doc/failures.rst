@@ -698,3 +698,49 @@ node with 1 Tohm, so gmin stepping converges at every corner. In the channel
 INT then starts near ground, and the wake count resets it to VRST long before
 the first window (lifetime error 0.184 % at typical and 0.062 % at
 slow_cold on the channel bench, against 0.191 % and 0.064 % before).
+
+Fine step outside its limits at ff, 1.32 V, 0 C and ss, 1.08 V, 85 C
+----------------------------------------------------------------------
+
+The three corners pair fast transistors with 85 C and slow ones with 0 C, so
+neither end of the step's range was run. On the skew bench the smallest step
+read 64.27 ps at ff, 1.32 V, 0 C and the largest 135.86 ps at ss, 1.08 V,
+85 C. Two causes added up. The delay line's own edges pulled VDDL down by
+20 mV to 40 mV through the 200 um header as they passed, and the tap mux, on
+the same rail, then took longer for the later codes (927 ps at code 0 and
+984 ps at code 31 at ss, 1.08 V, 85 C), so single steps ran up to 11 ps above
+the mean. The VBN_DL diode's 0.2 um fingers, against the line's 0.5 um,
+gave 25 % (ff) to 30 % (ss) more current at 0 C than at 85 C in DC runs of
+the mirror. At the corners that error cancelled the process's, but at the two
+crossings it added to it.
+
+Attempts, all with the skew bench on the schematic:
+
+1. Header of 800 um and 40 pF on VDDL, diode unchanged: largest step
+   122.0 ps at ss, 1.08 V, 85 C, but smallest 63.1 ps at ff, 1.32 V, 0 C.
+2. As 1, with a diode of two fingers of the line's own device, for a current
+   that does not move with temperature: 67.5 ps at ff, 1.32 V, 0 C, but
+   63.1 ps at fast_hot and 135.1 ps at slow_cold, since cold was now the slow
+   end.
+3. As 1, with four 0.4 um fingers at 0.3 um: 70.9 ps and 132.5 ps at the two
+   crossings, the current too low.
+4. As 1, with four 0.325 um fingers at 0.35 um, as built. The narrow fingers
+   also give ss about a fifth more current than ff. Smallest step 69.0 ps at
+   ff, 1.32 V, 0 C, largest 121.05 ps at ss, 1.08 V, 85 C, and 72.0 ps to
+   113.5 ps over the eight mismatch draws at typical.
+
+The wider header's gate is driven by a minimum inverter, which turns it on
+over 11 ns to 23 ns and keeps the in-rush from VDDD at 6 mA to 10 mA, as
+before. On the wider header the former driver gave 9 mA to 15 mA and one of
+twice its width 14 mA to 23 mA (supply switch alone with the sequencer's
+current, at the three corners).
+
+Skew bench operating point with the new diode
+---------------------------------------------
+
+With the diode of attempt 4, the skew bench's operating point came out NaN at
+ff, 1.32 V, 0 C with 10 Gohm shunts, and in one of the eight mismatch draws
+with 100 Gohm, each time in every node, ground included. With 1 Tohm it
+converges by gmin stepping at the three corners and the five crossings, each
+also at 0 C and 85 C, and in the eight draws (operating-point runs of the
+skew deck).
