@@ -2,12 +2,25 @@
 # side, the skew runs first since they take longest.
 
 set config bench/crossings.toml
-set crossings {slow_cold ff_low_hot ss_passives_bcs ff_passives_wcs}
+set crossings {slow_cold ff_low_hot ss_passives_bcs ff_passives_wcs ff_high_cold ss_low_hot}
 set crossingText {
     slow_cold       {ss, 1.08 V, 0 C}
     ff_low_hot      {ff, 1.08 V, 85 C}
     ss_passives_bcs {ss, 1.08 V, 0 C, res and cap bcs}
     ff_passives_wcs {ff, 1.32 V, 85 C, res and cap wcs}
+    ff_high_cold    {ff, 1.32 V, 0 C}
+    ss_low_hot      {ss, 1.08 V, 85 C}
+}
+set crossingTemp {
+    slow_cold 0 ff_low_hot 85 ss_passives_bcs 0 ff_passives_wcs 85 ff_high_cold 0 ss_low_hot 85
+}
+
+# Rows that pin a temperature of their own would add a run at each crossing.
+# Every run is made at its crossing's temperature instead, so these rows
+# repeat the plain ones and are left out of the table.
+set pinnedRows {
+    skew_step_min_fast_cold skew_step_max_fast_cold skew_range_fast_cold
+    skew_step_min_slow_hot skew_step_max_slow_hot skew_range_slow_hot
 }
 set blocks {
     front_end     gate_edge
@@ -19,13 +32,18 @@ set blocks {
     bias          startup
     supply_switch powerdown
 }
+# The photodiode's 200 ohm and 1 pF alone recover with 200 ps, so a gate-edge
+# tail fit under that is not the photodiode's recovery and is not printed.
+set fixtureTau 200
+
 set logFolder build/crossings
 set runLimit 6
 
 # one bench at one crossing, in its own run folder
 proc run_command {bench crossing} {
-    global config logFolder
-    return "signoff sim $config $bench --corner $crossing --samples 0\
+    global config logFolder crossingTemp
+    set temp [dict get $crossingTemp $crossing]
+    return "signoff sim $config $bench --corner $crossing --at temp=$temp --samples 0\
         --out $logFolder/runs/$bench.$crossing > $logFolder/$bench.$crossing.log 2>&1 || true"
 }
 
@@ -58,18 +76,23 @@ proc finish {pipe} {
 
 # verdicts: signoff's 'row NAME, VERDICT: FIGURE' lines, or the figures alone
 proc verdicts {log bench crossing} {
+    global pinnedRows
     set result {}
+    set ran 0
     foreach line [split $log \n] {
         if {[regexp {^row (\S+), ([^:]+): (.*)$} $line -> row verdict figure]} {
-            regsub { at [a-z_]+(;.*)?$} $figure {} figure
+            set ran 1
+            if {$row in $pinnedRows} {
+                continue
+            }
+            regsub { at [a-z_]+( temp=[-0-9.]+)?(;.*)?$} $figure {} figure
             lappend result [list $row $figure $verdict]
         }
     }
-    if {[llength $result] == 0} {
+    if {!$ran} {
         foreach line [split $log \n] {
-            if {[string match "$bench $crossing: *" $line]} {
-                lappend result [list "" [string range $line [string length "$bench $crossing: "] end] \
-                    "no row at this crossing, figures only"]
+            if {[regexp "^$bench $crossing( temp=\\S+)?: (.*)\$" $line -> temp figures]} {
+                lappend result [list "" $figures "no row at this crossing, figures only"]
             }
         }
     }
@@ -124,6 +147,9 @@ foreach bench $benches {
         }
         foreach item $found {
             lassign $item row figure verdict
+            if {$bench eq "gate_edge" && [regexp {^(\S+) ps } $figure -> tau] && $tau < $fixtureTau} {
+                set figure "not given, fit under $fixtureTau ps"
+            }
             lappend rows [list $bench $blockList [dict get $crossingText $crossing] $row $figure $verdict]
         }
     }
@@ -156,11 +182,14 @@ set channel [open doc/crossings.rst w]
 puts $channel "Crossings\n=========\n"
 puts $channel "Each block's shortest bench was run once at the crossings that the\
 specification's ranges allow beyond the three sign-off corners: slow and cold\
-(the corner slow_cold), fast and hot at the low supply, and each process corner\
-with the passives of the other extreme. The verdicts are those that\
-``signoff sim`` prints for the specification's rows, on the netlists that\
-sign-off simulates. This file\
-is written by ``make crossings`` (scripts/crossings.tcl) and is not part of CI.\n"
+(the corner slow_cold), fast and hot at the low supply, fast and cold at the\
+high supply, slow and hot at the low supply, and each process corner with the\
+passives of the other extreme. The verdicts are those that ``signoff sim``\
+prints for the specification's rows, on the netlists that sign-off simulates.\
+A gate-edge figure under 200 ps, the time constant of the photodiode's 200 ohm\
+and 1 pF alone, is not the photodiode's recovery and is not given. This file\
+is written by\
+``make crossings`` (scripts/crossings.tcl) and is not part of CI.\n"
 puts $channel [rst_table {Bench Blocks Crossing Row Figure Verdict} $rows]
 close $channel
 puts "crossings: doc/crossings.rst written, $failures runs failed"

@@ -15,6 +15,17 @@ proc plots::folder {runs bench corner} {
     return $folder
 }
 
+# make crossings runs each crossing at its own temperature, so signoff names
+# the folder after the corner and that temperature
+proc plots::crossing_folder {crossingRuns crossing} {
+    set parent [file join $crossingRuns skew.$crossing spec skew]
+    set found [glob -nocomplain -types d -directory $parent ${crossing}_temp_*]
+    if {[llength $found] != 1} {
+        error "no single run folder $parent/${crossing}_temp_* ([llength $found] found)"
+    }
+    return [lindex $found 0]
+}
+
 # each file read is printed, with its time, to name the run
 proc plots::source_file {folder name} {
     set path [file join $folder $name]
@@ -68,8 +79,8 @@ proc plots::fine_skew {runs {crossingRuns ""}} {
         lappend folders $corner [folder $runs skew $corner]
     }
     if {$crossingRuns ne ""} {
-        foreach crossing {ff_low_hot ss_passives_bcs ff_passives_wcs} {
-            lappend folders $crossing [folder [file join $crossingRuns skew.$crossing spec] skew $crossing]
+        foreach crossing {ff_low_hot ss_passives_bcs ff_passives_wcs ff_high_cold ss_low_hot} {
+            lappend folders $crossing [crossing_folder $crossingRuns $crossing]
         }
     }
     set text ""

@@ -66,6 +66,16 @@ proc skew_runs {name} {
     return $runs
 }
 
+# run folders of make crossings, each named after its crossing's temperature
+proc skew_crossings {crossings} {
+    foreach {crossing temp first step} {
+        ff_low_hot 85.0 700 85 ss_passives_bcs 0.0 1250 125 ff_passives_wcs 85.0 650 75
+        ff_high_cold 0.0 600 70 ss_low_hot 85.0 1300 120
+    } {
+        skew_log [file join $crossings skew.$crossing spec skew ${crossing}_temp_$temp post.log] $first $step
+    }
+}
+
 test plots-skew-delays {delays in ps come out in ns against code, each corner under its name} -body {
     lassign [run_plots fine_skew [skew_runs skew]] status printed data
     set slow [block $data "code slow_cold"]
@@ -100,22 +110,31 @@ test plots-skew-garbled {a delay that is not a number fails} -body {
 test plots-skew-crossings {the crossings of make crossings follow the corners under their names} -body {
     set runs [skew_runs skew_crossings]
     set crossings [file join $runs crossings]
-    skew_log [file join $crossings skew.ff_low_hot spec skew ff_low_hot post.log] 700 85
-    skew_log [file join $crossings skew.ss_passives_bcs spec skew ss_passives_bcs post.log] 1250 125
-    skew_log [file join $crossings skew.ff_passives_wcs spec skew ff_passives_wcs post.log] 650 75
+    skew_crossings $crossings
     set output [file join $runs out.dat]
     set status [catch {exec tclsh [file join $::scripts plots.tcl] fine_skew $runs $output $crossings 2>@1} printed]
     set channel [open $output]
     set data [read $channel]
     close $channel
-    list $status [regexp -all {(?n)^code } $data] [lindex [block $data "code ss_passives_bcs"] end]
-} -result {0 6 {31 5.1250}}
+    list $status [regexp -all {(?n)^code } $data] [lindex [block $data "code ss_passives_bcs"] end] \
+        [lindex [block $data "code ff_high_cold"] 1]
+} -result {0 8 {31 5.1250} {1 0.6700}}
 
 test plots-skew-crossing-missing {a crossing without its run folder fails and names it} -body {
     set runs [skew_runs skew_crossing_missing]
     set status [catch {exec tclsh [file join $::scripts plots.tcl] fine_skew $runs \
         [file join $runs out.dat] [file join $runs crossings] 2>@1} printed]
-    list $status [string match "*no run folder */skew.ff_low_hot/spec/skew/ff_low_hot*" $printed]
+    list $status [string match "*no single run folder */skew.ff_low_hot/spec/skew/ff_low_hot_temp_\\* (0 found)*" $printed]
+} -result {1 1}
+
+test plots-skew-crossing-two-folders {a crossing with two run folders fails} -body {
+    set runs [skew_runs skew_crossing_two]
+    set crossings [file join $runs crossings]
+    skew_crossings $crossings
+    skew_log [file join $crossings skew.ss_low_hot spec skew ss_low_hot_temp_0.0 post.log] 1200 120
+    set status [catch {exec tclsh [file join $::scripts plots.tcl] fine_skew $runs \
+        [file join $runs out.dat] $crossings 2>@1} printed]
+    list $status [string match "*no single run folder */skew.ss_low_hot/spec/skew/ss_low_hot_temp_\\* (2 found)*" $printed]
 } -result {1 1}
 
 # wake
