@@ -48,8 +48,8 @@ Block diagram
    * - delay_line
      - 32 non-inverting stages on VDDL, one tap each. On the release edge
        each stage discharges its node and a 2.35 fF MIM capacitor from VDDL
-       with about 200 uA from the VBN_DL mirror, through a 6 um switch, to
-       the half-VDDL trip of a balanced restoring inverter.
+       with the current of the VBN_DL mirror, through a 6 um switch, to the
+       half-VDDL trip of a balanced restoring inverter.
    * - tap_mux
      - Selects the tap of code FINE as the delayed reset.
    * - reset_driver
@@ -62,8 +62,9 @@ Block diagram
      - Mirrors from IREF for the OTA and the delay line, with power-down
        switches and precharge for a fast wake.
    * - supply_switch
-     - PMOS header (200 um by 0.5 um) from VDDD to the logic rail VDDL, with
-       the timed release of the sequencer's park.
+     - PMOS header (800 um by 0.5 um) from VDDD to the logic rail VDDL,
+       40 pF of MIM decoupling on VDDL, and the timed release of the
+       sequencer's park.
    * - sequencer
      - Phase sequencer in standard cells on VDDL, clocked at 500 MHz.
 
@@ -146,8 +147,12 @@ case, not printed by a bench). After the park's release, and after RST_N is rele
 counts 400 cycles before the first window. AZ rises at count 100, ISO falls at
 count 390 and READY rises with the first LASER at count 400. The first sample
 is taken 1.40 us plus 2C ns after the park's release. After the supplies ramp, RST_N must stay
-low until 5 us after the start of the ramp, so that the bias has settled before
-the wake count runs.
+low until 5 us after VDDA and VDDD have reached their operating range, so that
+the bias has settled before the wake count runs.
+
+PWRDN takes effect at once, also in the middle of a window. The isolation
+gates force HOLD and READY low together, so a fall of HOLD that comes with
+READY's fall is not a sample and must not be converted.
 
 Pins
 ----
@@ -210,7 +215,8 @@ Pins
    * - HOLD
      - out
      - ADC tracking phase. The ADC samples OUT on the falling edge and must
-       open its switch within 1.5 ns of it.
+       open its switch within 1.5 ns of it. A fall that comes with READY's
+       fall (PWRDN) is not a sample.
    * - READY
      - out
      - high once the channel has woken and windows run
@@ -308,7 +314,7 @@ below the table.
    * - Gate-edge time constant
      - 500 max
      - 286
-     - 161
+     - see below
      - 324
      - ps
      - extracted
@@ -354,7 +360,8 @@ below the table.
      - 1.707
      - us
      - extracted
-   * - Power-down current, CLK stopped
+   * - Power-down current, CLK stopped (VDDA, VDDD and IREF; VCM and VREF
+       leakage not included)
      - 2 max
      -
      -
@@ -382,7 +389,8 @@ below the table.
      - 72.8
      - deg
      - extracted
-   * - Bias settling from a 1 us supply ramp
+   * - Bias settling from a 1 us supply ramp, bias cell loaded by the
+       amplifier alone (delay line and tap mux not connected)
      - 5 max
      - 1.01
      - 1.09
@@ -403,6 +411,13 @@ below the table.
      - 0.02
      - %
      - model
+
+The gate-edge bench fits the tail of the held output over the skew sweep.
+At slow_cold that tail follows the amplifier's settling after AZ's fall
+rather than the photodiode's recovery, and the fit reads 161 ps, faster than
+the 200 ohm and 1 pF of the photodiode alone allow (200 ps), so no figure
+is given there. The row is judged on the same fit, and the bench's fit is
+listed as open.
 
 Missed in that run: the model's agreement with the transistors at typical and
 slow_cold (2.15 % and 1.44 % of full scale against 1 %, see below) and the

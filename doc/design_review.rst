@@ -115,7 +115,8 @@ from the second reading.
        so READY could rise before the bias had settled.
      - moderate
      - The full 400-cycle wake count also follows RST_N release, and the
-       datasheet requires RST_N low until 5 us after the supply ramp starts.
+       datasheet requires RST_N low until 5 us after the supplies have
+       reached their operating range.
      - sequencer testbench, wake after RST_N (startup bench met at every
        corner)
    * - S3
@@ -416,3 +417,10 @@ and the changed plan worked through the change (E1 to E6).
      - serious
      - 800 um header and 40 pF on VDDL, VBN_DL diode of 0.35 um fingers.
      - skew rows at both crossings, in CI
+   * - F2
+     - Datasheet statements held more than their runs: gate-edge fits under
+       200 ps, power-down pins, bias settling's blocks, RST_N after a slow
+       ramp, HOLD's fall under PWRDN.
+     - moderate
+     - Withdrawn or narrowed.
+     - datasheet, crossings table

@@ -56,12 +56,12 @@ listed in `signoff/pending`.
 | largest step, 8 mismatch samples | 130 ps max | 112.7 ps | | schematic | met |
 | range, 8 mismatch samples | 2000 ps min | 2642 ps | | schematic | met |
 | wake-up to a settled first sample, COARSE 127 | 2 us max | 1.719 us | 1.745 us (slow_cold) | extracted | met |
-| power-down current, fast_hot, CLK stopped | 2 uA max | | 0.461 uA | extracted, sequencer as standard cells | met |
+| power-down current, fast_hot, CLK stopped, VDDA, VDDD and IREF (VCM and VREF not included) | 2 uA max | | 0.461 uA | extracted, sequencer as standard cells | met |
 | active current, typical | 0.7 mA max | 0.487 mA | | extracted, routed sequencer in OpenSTA | met |
 | lifetime from the whole channel, typical | 2 % max | 0.184 % | | extracted | met |
 | lifetime from the whole channel | 3 % max | 0.184 % | 0.314 % (fast_hot) | extracted | met |
 | amplifier phase margin | 60 deg min | 74.6 deg | 68.4 deg (slow_cold) | extracted | met |
-| bias start-up | 5 us max | 1.01 us | 1.09 us (slow_cold) | extracted | met |
+| bias start-up, bias cell with the amplifier (delay line and tap mux not connected) | 5 us max | 1.01 us | 1.09 us (slow_cold) | extracted | met |
 | offset after auto-zero, sigma | reported | 0.025 mV | | extracted, 8 samples | reported |
 | model against transistors | 1 % FS max | 2.149 % | 2.149 % (typical) | model and extracted | missed at typical and slow_cold |
 | lifetime from the model, stretch | 5 % max | 0.023 % | 0.023 % (typical) | model | stretch, met |
