@@ -402,7 +402,8 @@ and the changed plan worked through the change (E1 to E6).
      - moderate
      - One limit, 0.25 or less at typical.
      - skew bench, which prints the unstarved share at each
-       corner (0.605 at typical, above the limit, listed as open)
+       corner (0.610 at typical in the CI run of 6905f19, above the limit,
+       listed as open)
    * - E6
      - With the fallback built, a five-trial approximation in the wake count
        could leave VBN_DL settling, and at COARSE 127 the decay has gone, so
