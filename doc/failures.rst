@@ -727,7 +727,9 @@ Attempts, all with the skew bench on the schematic:
 4. As 1, with four 0.325 um fingers at 0.35 um, as built. The narrow fingers
    also give ss about a fifth more current than ff. Smallest step 69.0 ps at
    ff, 1.32 V, 0 C, largest 121.05 ps at ss, 1.08 V, 85 C, and 72.0 ps to
-   113.5 ps over the eight mismatch draws at typical.
+   113.5 ps over the eight mismatch draws at typical, with 100 Gohm shunts
+   and the header's driver at twice its former width. The CI run of 6905f19,
+   with the changes below, reads 69.0 ps, 121.05 ps and 72.1 ps to 114.0 ps.
 
 The wider header's gate is driven by a minimum inverter, which turns it on
 over 11 ns to 23 ns and keeps the in-rush from VDDD at 6 mA to 10 mA, as
@@ -744,3 +746,14 @@ with 100 Gohm, each time in every node, ground included. With 1 Tohm it
 converges by gmin stepping at the three corners and the five crossings, each
 also at 0 C and 85 C, and in the eight draws (operating-point runs of the
 skew deck).
+
+Gate-edge tail fit faster than the photodiode
+---------------------------------------------
+
+The gate-edge bench fits the tail of the held output over its skew sweep. At
+slow_cold it read 161 ps, and at four crossings 121 ps to 196 ps, under the
+200 ps that the photodiode's 200 ohm and 1 pF allow alone, because at
+slow_cold the tail follows the amplifier's settling after AZ's fall rather
+than the photodiode's recovery. The figures under 200 ps are withdrawn from
+the datasheet and the crossings table. The bench itself is not mended: a fit
+to the charge collected at INT is not built, and the row is listed as open.
