@@ -1,24 +1,24 @@
 fine skew: delay line, tap mux and reset driver over all 32 codes
 
-* One 8 ns slot per code after an idle one, code 0 first. SEL moves 0.975 ns
-* into the slot, while every tap is high, and RST falls at 2.1 ns for 1 ns, so
-* the release and the end of the gate cross the line together. The slot is
-* four clock periods and RST falls just after a clock edge, as in the
-* sequencer, so every code meets the sequencer's ripple on VDDL at the same
-* phase.
-.param slot=8n
+* The stimulus is the sequencer's, so that every code meets the line and VDDL
+* in the same state. One 24 ns slot per code (twelve clock periods) after an
+* idle one, code 0 first. SEL moves 6 ns before the release, once the previous
+* code's edges have left the line. RST falls 2.1 ns into the slot, just after
+* a clock edge as in the sequencer, and stays low for 12 ns, so the released
+* edge has left the line before the rising one follows it. The time step is
+* held to 20 ps.
+.param slot=24n
 
-* The run uses reltol 1e-3 to stay near its CPU share. With the first line,
-* 1e-4 took 8.9 CPU minutes instead of 3.6 at typical, single steps moved by
-* up to 4 ps at typical and 6 ps at slow_cold, and the mean step read 1 and
-* 3 ps higher. The present line takes about 8 minutes at 1e-3.
-.option reltol=1e-3
+* Reltol 1e-4 with the 20 ps step. At reltol 1e-3 single steps moved by 3 ps
+* to 9 ps with this stimulus (smallest step 64.94 ps at fast_hot, against
+* 69.82 ps at 1e-4 and 69.69 ps at 1e-3 with a 10 ps step).
+.option reltol=1e-4
 
 * Some mismatch draws lose the operating point without a start on every bias
-* line. Shunts of 1 Tohm on every node converge by gmin stepping at the three
-* corners and the five crossings, each also at 0 C and 85 C, and in the eight
-* draws, where 10 Gohm and 100 Gohm each came out NaN in one of those cases.
-.option rshunt=1e12
+* line. Shunts of 10 Gohm (about 0.1 nA a node) let gmin stepping converge at
+* the three corners and the crossings, and in the mismatch draws that came
+* out NaN without shunts; 1 Tohm sent typical to ngspice's transient fallback.
+.option rshunt=1e10
 .nodeset v(vbn)=0.42 v(vbp)=0.6 v(vcasn)=0.42 v(vcasp)=0.53 v(iref)=0.42
 + v(vbn_dl)=0.45 v(vbp_dl)=0.55 v(vb_drv)=0.48
 
@@ -42,12 +42,12 @@ xiref_out iref iref_gate vdda vdda sg13_lv_pmos w=8u l=4u ng=1 m=1
 xbias iref pwrdn vbn vbp vcasn vcasp vbn_dl vbp_dl vb_drv vdda vddd vss bias
 
 * sequencer outputs through their kit buffers on VDDL
-vrst rst_source 0 pulse({vddd} 0 {slot + 2.1n} 50p 50p 1n {slot} 32)
-vsel0 sel_source0 0 pulse(0 {vddd} {2*slot + 0.975n} 50p 50p {1*slot - 50p} {2*slot})
-vsel1 sel_source1 0 pulse(0 {vddd} {3*slot + 0.975n} 50p 50p {2*slot - 50p} {4*slot})
-vsel2 sel_source2 0 pulse(0 {vddd} {5*slot + 0.975n} 50p 50p {4*slot - 50p} {8*slot})
-vsel3 sel_source3 0 pulse(0 {vddd} {9*slot + 0.975n} 50p 50p {8*slot - 50p} {16*slot})
-vsel4 sel_source4 0 pulse(0 {vddd} {17*slot + 0.975n} 50p 50p {16*slot - 50p} {32*slot})
+vrst rst_source 0 pulse({vddd} 0 {slot + 2.1n} 50p 50p 12n {slot} 32)
+vsel0 sel_source0 0 pulse(0 {vddd} {2*slot - 3.9n} 50p 50p {1*slot - 50p} {2*slot})
+vsel1 sel_source1 0 pulse(0 {vddd} {3*slot - 3.9n} 50p 50p {2*slot - 50p} {4*slot})
+vsel2 sel_source2 0 pulse(0 {vddd} {5*slot - 3.9n} 50p 50p {4*slot - 50p} {8*slot})
+vsel3 sel_source3 0 pulse(0 {vddd} {9*slot - 3.9n} 50p 50p {8*slot - 50p} {16*slot})
+vsel4 sel_source4 0 pulse(0 {vddd} {17*slot - 3.9n} 50p 50p {16*slot - 50p} {32*slot})
 vgate gate_source 0 {vddd}
 viso iso_source 0 0
 xbuf_rst in rst_source vddl vss sg13g2_buf_2
@@ -82,7 +82,7 @@ rvrst vrst_source vrst 5
 .control
 save v(in) v(rst_g) i(vline_meter) i(vdriver_meter) v(vddl_line) v(vddd)
 save "xline.x[16]" "xline.b[16]" "xline.x[17]"
-tran 500p 270n
+tran 20p 800n 0 20p
 
 * the first fall of IN is code 0
 meas tran vtop find v(in) at=7n
@@ -96,12 +96,12 @@ echo "insertion_ps = $&insertion_ps"
 * Both spans are whole clock periods, so the sequencer's ripple on VDDL nets
 * out. The idle span comes last because VBP_DL follows the header's drop
 * slowly, through its 10 uA diode.
-meas tran line_idle avg i(vline_meter) from=266n to=270n
-meas tran driver_idle avg i(vdriver_meter) from=266n to=270n
-meas tran line_slot integ i(vline_meter) from=136n to=144n
-meas tran driver_slot integ i(vdriver_meter) from=136n to=144n
+meas tran line_idle avg i(vline_meter) from=796n to=800n
+meas tran driver_idle avg i(vdriver_meter) from=796n to=800n
+meas tran line_slot integ i(vline_meter) from=408n to=432n
+meas tran driver_slot integ i(vdriver_meter) from=408n to=432n
 let idle = line_idle + driver_idle
-let window_charge = line_slot + driver_slot - idle * 8n
+let window_charge = line_slot + driver_slot - idle * 24n
 let path_ua = (idle + window_charge / 1u) * 1e6
 let idle_ua = idle * 1e6
 let charge_pc = window_charge * 1e12
@@ -112,9 +112,9 @@ echo "path_current_ua = $&path_ua"
 * The VBP_DL diode sits on VDDD and the starving PMOS on VDDL, so the gate-end
 * edge sees their difference as a gate offset. The release edge is starved
 * from VBN_DL alone.
-meas tran vddd_mean avg v(vddd) from=8n to=264n
-meas tran vddl_mean avg v(vddl_line) from=8n to=264n
-meas tran vddl_low min v(vddl_line) from=8n to=264n
+meas tran vddd_mean avg v(vddd) from=8n to=792n
+meas tran vddl_mean avg v(vddl_line) from=8n to=792n
+meas tran vddl_low min v(vddl_line) from=8n to=792n
 let offset_mv = (vddd_mean - vddl_mean) * 1000
 let offset_peak_mv = (vddd_mean - vddl_low) * 1000
 echo "vbp_dl_offset_mv = $&offset_mv"

@@ -23,34 +23,34 @@ C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=PD_B}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=PWRDN}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -50 0 0 {name=MP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -20 0 1 {name=l9 lab=HDR_G}
 C {lab_pin.sym} -20 -50 0 0 {name=l10 lab=PD_B}
 C {lab_pin.sym} 20 -80 0 1 {name=l11 lab=VDDD}
 C {lab_pin.sym} 20 -50 0 1 {name=l12 lab=VDDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=MN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 50 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 20 0 1 {name=l13 lab=HDR_G}
 C {lab_pin.sym} -20 50 0 0 {name=l14 lab=PD_B}
 C {lab_pin.sym} 20 80 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 50 0 1 {name=l16 lab=VSS}
-T {minimum inverter: the header turns on over 11 ns to 23 ns, which holds the in-rush from VDDD to 6 mA to 10 mA} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MHDR l=0.5u w=800u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {kept small: the header turns on over a few ns, which spreads the in-rush} 60 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MHDR l=0.5u w=200u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDDL}
 C {lab_pin.sym} -20 200 0 0 {name=l18 lab=HDR_G}
 C {lab_pin.sym} 20 170 0 1 {name=l19 lab=VDDD}
 C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VDDD}
-T {800 um: at 200 um the delay line's own edges pulled VDDL down by 20 mV to 40 mV as they passed, which slowed the mux for the later codes; L of 0.5 um for leakage, 0.19 uA off at fast_hot} 60 190 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=20 spiceprefix=X}
+T {L of 0.5 um for leakage, about 50 nA off at fast_hot; VDDL sits 9 mV low at the sequencer's 237 uA} 60 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 350 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-6 m=10 spiceprefix=X}
 C {lab_pin.sym} 0 320 0 1 {name=l21 lab=VDDL}
 C {lab_pin.sym} 0 380 0 1 {name=l22 lab=VSS}
-T {VDDL decoupling 40 pF: one cycle's charge dips the rail by under 1 %, so the delay line meets the same rail at every clock phase} 60 330 0 0 0.2 0.2 {}
+T {VDDL decoupling 20 pF: one cycle's charge dips the rail by under 2%} 60 330 0 0 0.2 0.2 {}
 T {release timer, run from VDDL so that it starts once the rail is up} -300 460 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=MP3 l=8u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l23 lab=TIMER}
 C {lab_pin.sym} -20 500 0 0 {name=l24 lab=HDR_G}
 C {lab_pin.sym} 20 470 0 1 {name=l25 lab=VDDL}
 C {lab_pin.sym} 20 500 0 1 {name=l26 lab=VDDD}
-T {weak charger: 61 to 114 ns from release to PARK_N over the corners, against 11 to 23 ns for VDDL to reach 98%} 60 490 0 0 0.2 0.2 {}
+T {weak charger: 47 to 88 ns from release to PARK_N over the corners, against under 10 ns for VDDL to reach 98%} 60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l27 lab=TIMER}
 C {lab_pin.sym} -20 600 0 0 {name=l28 lab=HDR_G}
