@@ -413,11 +413,11 @@ and the changed plan worked through the change (E1 to E6).
        COARSE 2 with the 15 ns decay.
      - not built, since the fallback was not built
    * - F1
-     - Fine step of 64.3 ps at ff, 1.32 V, 0 C and 135.9 ps at ss, 1.08 V,
-       85 C.
+     - Fine step 64.3 ps at ff, 1.32 V, 0 C; 135.9 ps at ss, 1.08 V, 85 C.
      - serious
-     - 800 um header and 40 pF on VDDL, VBN_DL diode of 0.35 um fingers.
-     - skew rows at both crossings, in CI
+     - Skew bench on the sequencer's stimulus; stiffer VDDL and diode left
+       out, since model agreement worsened.
+     - crossing rows; ff miss open
    * - F2
      - Datasheet statements held more than their runs: gate-edge fits under
        200 ps, power-down pins, bias settling's blocks, RST_N after a slow

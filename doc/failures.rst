@@ -409,10 +409,14 @@ slot and the source stops after 32 pulses.
 Numerical scatter of the skew bench
 -----------------------------------
 
-At reltol 1e-3 single steps move by up to 4 ps at typical and 6 ps at
-slow_cold against reltol 1e-4, and the slow_cold mean step rises by 3 ps. The
+At reltol 1e-3 single steps moved by up to 4 ps at typical and 6 ps at
+slow_cold against reltol 1e-4, and the slow_cold mean step rose by 3 ps. The
 trapezoidal method at 1e-3 was far worse (steps of 94 ps to 191 ps), so the
-bench stays on gear. Reltol 1e-4 would take 9 to 14 CPU minutes a run.
+bench stays on gear. With the sequencer's stimulus and the 20 ps step, reltol
+1e-3 moved single steps by 3 ps to 9 ps and read a smallest step of 64.94 ps
+at fast_hot, where 1e-4 reads 69.82 ps and 1e-3 with a 10 ps step 69.69 ps.
+The bench now runs at 1e-4, about 12 to 14 minutes a run with other runs
+beside it, against about 7 at 1e-3.
 
 Insertion delay near its limit at slow_cold
 -------------------------------------------
@@ -703,18 +707,17 @@ Fine step outside its limits at ff, 1.32 V, 0 C and ss, 1.08 V, 85 C
 ----------------------------------------------------------------------
 
 The three corners pair fast transistors with 85 C and slow ones with 0 C, so
-neither end of the step's range was run. On the skew bench the smallest step
-read 64.27 ps at ff, 1.32 V, 0 C and the largest 135.86 ps at ss, 1.08 V,
-85 C. Two causes added up. The delay line's own edges pulled VDDL down by
-20 mV to 40 mV through the 200 um header as they passed, and the tap mux, on
-the same rail, then took longer for the later codes (927 ps at code 0 and
-984 ps at code 31 at ss, 1.08 V, 85 C), so single steps ran up to 11 ps above
-the mean. The VBN_DL diode's 0.2 um fingers, against the line's 0.5 um,
-gave 25 % (ff) to 30 % (ss) more current at 0 C than at 85 C in DC runs of
-the mirror. At the corners that error cancelled the process's, but at the two
-crossings it added to it.
+neither end of the step's range was run. The skew bench of the time read a
+smallest step of 64.27 ps at ff, 1.32 V, 0 C and a largest of 135.86 ps at
+ss, 1.08 V, 85 C. The largest step came from the bench's stimulus (next
+note): with the sequencer's stimulus the same circuit reads 123.12 ps there.
+The smallest step is the circuit's. The VBN_DL diode's 0.2 um fingers,
+against the line's 0.5 um, give 25 % (ff) to 30 % (ss) more current at 0 C
+than at 85 C in DC runs of the mirror, and at ff, 1.32 V the inverters are
+fastest as well. With the sequencer's stimulus the step reads 64.24 ps to
+66.97 ps there.
 
-Attempts, all with the skew bench on the schematic:
+Attempts, with the skew bench of the time on the schematic:
 
 1. Header of 800 um and 40 pF on VDDL, diode unchanged: largest step
    122.0 ps at ss, 1.08 V, 85 C, but smallest 63.1 ps at ff, 1.32 V, 0 C.
@@ -724,28 +727,33 @@ Attempts, all with the skew bench on the schematic:
    end.
 3. As 1, with four 0.4 um fingers at 0.3 um: 70.9 ps and 132.5 ps at the two
    crossings, the current too low.
-4. As 1, with four 0.325 um fingers at 0.35 um, as built. The narrow fingers
-   also give ss about a fifth more current than ff. Smallest step 69.0 ps at
-   ff, 1.32 V, 0 C, largest 121.05 ps at ss, 1.08 V, 85 C, and 72.0 ps to
-   113.5 ps over the eight mismatch draws at typical, with 100 Gohm shunts
-   and the header's driver at twice its former width. The CI run of 6905f19,
-   with the changes below, reads 69.0 ps, 121.05 ps and 72.1 ps to 114.0 ps.
+4. As 1, with four 0.325 um fingers at 0.35 um and a minimum inverter on the
+   header's gate (in-rush 6 mA to 10 mA): 69.0 ps at ff, 1.32 V, 0 C,
+   121.05 ps at ss, 1.08 V, 85 C (CI run of 6905f19). This attempt failed on
+   the model's agreement, which is listed as open: 2.221 % of full scale at
+   typical, 1.743 % at slow_cold and 0.629 % at fast_hot, against 2.149 %,
+   1.435 % and 0.336 % before. The header alone gave 1.959 / 1.793 / 0.659
+   and the diode alone 1.713 / 1.616 / 0.318, so each half worsened
+   slow_cold by more than a tenth. It also took the power-down current from
+   0.461 uA to 0.609 uA. Both blocks are back at their former sizes: header
+   200 um by 0.5 um in 20 fingers, 20 pF on VDDL, header driver 2 um and
+   1 um, VBN_DL diode 2 um by 0.2 um in four fingers, and the skew bench's
+   shunts back at 10 Gohm (the diode of attempt 4 had needed 1 Tohm).
 
-The wider header's gate is driven by a minimum inverter, which turns it on
-over 11 ns to 23 ns and keeps the in-rush from VDDD at 6 mA to 10 mA, as
-before. On the wider header the former driver gave 9 mA to 15 mA and one of
-twice its width 14 mA to 23 mA (supply switch alone with the sequencer's
-current, at the three corners).
+The smallest step at ff, 1.32 V, 0 C stays missed and is listed as open.
 
-Skew bench operating point with the new diode
----------------------------------------------
+Skew bench stimulus unlike the sequencer's
+------------------------------------------
 
-With the diode of attempt 4, the skew bench's operating point came out NaN at
-ff, 1.32 V, 0 C with 10 Gohm shunts, and in one of the eight mismatch draws
-with 100 Gohm, each time in every node, ground included. With 1 Tohm it
-converges by gmin stepping at the three corners and the five crossings, each
-also at 0 C and 85 C, and in the eight draws (operating-point runs of the
-skew deck).
+The skew bench released a code every 8 ns, held RST low for 1 ns and set
+FINE 1.1 ns before the release, with a time step of up to 500 ps. Only code 0
+met a quiet line. Every later code met a line and a VDDL still recovering
+from the code before, and the rising edge chased the released one down the
+line. On the sequencer a window lasts 500 cycles, FINE is loaded well before
+the release and RST stays low for 100 cycles. The bench now gives every code
+a 24 ns slot, holds RST low for 12 ns, sets FINE 6 ns before the release and
+holds the time step to 20 ps. On the same circuit the largest step at ss,
+1.08 V, 85 C fell from 135.86 ps to 123.12 ps.
 
 Gate-edge tail fit faster than the photodiode
 ---------------------------------------------
