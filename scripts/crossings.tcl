@@ -191,6 +191,20 @@ and 1 pF alone, is not the photodiode's recovery and is not given. This file\
 is written by\
 ``make crossings`` (scripts/crossings.tcl) and is not part of CI.\n"
 puts $channel [rst_table {Bench Blocks Crossing Row Figure Verdict} $rows]
+
+# the misses once more in words, below the table
+set missed {}
+foreach row $rows {
+    lassign $row bench blockList crossing name figure verdict
+    if {[string match "missed*" $verdict]} {
+        lappend missed "$name at $crossing reads $figure"
+    }
+}
+if {[llength $missed] == 0} {
+    puts $channel "\nEvery row in the table is met."
+} else {
+    puts $channel "\nMissed in this run: [join $missed {; }]."
+}
 close $channel
 puts "crossings: doc/crossings.rst written, $failures runs failed"
 exit [expr {$failures > 0}]
