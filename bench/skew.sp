@@ -15,9 +15,10 @@ fine skew: delay line, tap mux and reset driver over all 32 codes
 .option reltol=1e-4
 
 * Some mismatch draws lose the operating point without a start on every bias
-* line. Shunts of 10 Gohm (about 0.1 nA a node) let gmin stepping converge at
-* the three corners and the crossings, and in the mismatch draws that came
-* out NaN without shunts; 1 Tohm sent typical to ngspice's transient fallback.
+* line. With shunts of 10 Gohm (about 0.1 nA a node) the operating point
+* converges without ngspice's transient fallback at the three corners, the six
+* crossings and the eight mismatch draws: by gmin stepping, and in draw 2 by
+* source stepping. 1 Tohm sent typical to the transient fallback.
 .option rshunt=1e10
 .nodeset v(vbn)=0.42 v(vbp)=0.6 v(vcasn)=0.42 v(vcasp)=0.53 v(iref)=0.42
 + v(vbn_dl)=0.45 v(vbp_dl)=0.55 v(vb_drv)=0.48
