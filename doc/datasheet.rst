@@ -62,8 +62,8 @@ Block diagram
      - Mirrors from IREF for the OTA and the delay line, with power-down
        switches and precharge for a fast wake.
    * - supply_switch
-     - PMOS header (800 um by 0.5 um) from VDDD to the logic rail VDDL,
-       40 pF of MIM decoupling on VDDL, and the timed release of the
+     - PMOS header (200 um by 0.5 um) from VDDD to the logic rail VDDL,
+       20 pF of MIM decoupling on VDDL, and the timed release of the
        sequencer's park.
    * - sequencer
      - Phase sequencer in standard cells on VDDL, clocked at 500 MHz.
@@ -141,7 +141,7 @@ opens the IREF path and turns off every bias line. The power-down current is
 specified with CLK stopped.
 
 At PWRDN release the header closes first. The sequencer's park is released
-only once VDDL has settled within 1 % of VDDD, 62 ns to 114 ns after the
+only once VDDL has settled within 1 % of VDDD, 49 ns to 89 ns after the
 release over the corners (read from the waveforms of the wake bench's cold
 case in the CI run, not printed by a bench). After the park's release, and after RST_N is released, the sequencer
 counts 400 cycles before the first window. AZ rises at count 100, ISO falls at
@@ -277,7 +277,7 @@ Characteristics
 ---------------
 
 Figures from the CI run of ``signoff run signoff/isslume.toml`` on a clean
-clone of commit 6905f19, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
+clone of commit d9364f5, at typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C) and
 fast_hot (ff, 1.32 V, 85 C). "Extracted" means that the amplifier is
 simulated from its extracted layout (capacitance only) and every other block
 from its schematic. The fine-skew bench holds no amplifier, so its rows are
@@ -320,44 +320,60 @@ below the table.
      - extracted
    * - Fine skew, smallest step
      - 65 min
-     - 84.9
-     - 112.0
-     - 69.2
+     - 83.4
+     - 109.3
+     - 69.8
      - ps
      - schematic
    * - Fine skew, largest step
      - 130 max
-     - 91.5
-     - 120.3
-     - 74.2
+     - 88.5
+     - 116.2
+     - 72.1
      - ps
      - schematic
    * - Fine skew range, code 0 to 31
      - 2000 min
-     - 2721
-     - 3589
-     - 2232
+     - 2626
+     - 3500
+     - 2188
+     - ps
+     - schematic
+   * - Fine skew at ff, 1.32 V, 0 C (fast_hot's process and supply at 0 C):
+       smallest step, largest step, range
+     - 65 min, 130 max, 2000 min
+     -
+     -
+     - 64.2 (fails), 67.0, 2013
+     - ps
+     - schematic
+   * - Fine skew at ss, 1.08 V, 85 C (slow_cold's process and supply at
+       85 C): smallest step, largest step, range
+     - 65 min, 130 max, 2000 min
+     -
+     - 117.5, 123.1, 3713
+     -
      - ps
      - schematic
    * - Fine skew, unstarved share of a stage
      -
-     - 0.610
-     - 0.686
-     - 0.526
+     - 0.668
+     - 0.702
+     - 0.591
      -
      - schematic
    * - Insertion delay, code 0
      -
      - 0.84
-     - 1.34
+     - 1.37
      - 0.59
      - ns
      - schematic
    * - Wake-up, PWRDN release to a settled first sample, COARSE 127
      - 2 max
-     - 1.735
-     - 1.771
      - 1.719
+     - 1.745
+     - 1.707
      - us
      - extracted
    * - Power-down current, CLK stopped (VDDA, VDDD and IREF; VCM and VREF
@@ -365,7 +381,7 @@ below the table.
      - 2 max
      -
      -
-     - 0.609
+     - 0.461
      - uA
      - extracted
    * - Active current, one window per microsecond
@@ -379,7 +395,7 @@ below the table.
      - 2 max (typical), 3 max
      - 0.18
      - 0.06
-     - 0.32
+     - 0.31
      - %
      - extracted
    * - Amplifier phase margin
@@ -399,15 +415,15 @@ below the table.
      - extracted
    * - Model against transistors, held output
      - 1 max
-     - 2.22
-     - 1.74
-     - 0.63
+     - 2.15
+     - 1.44
+     - 0.34
      - % FS
      - model and extracted
    * - Lifetime error, model, 15 ns (stretch)
      - 5 max
-     - 0.025
-     - 0.017
+     - 0.023
+     - 0.003
      - 0.016
      - %
      - model
@@ -419,15 +435,16 @@ the 200 ohm and 1 pF of the photodiode alone allow (200 ps), so no figure
 is given there. The row is judged on the same fit, and the bench's fit is
 listed as open.
 
-Missed in that run: the model's agreement with the transistors at typical and
-slow_cold (2.22 % and 1.74 % of full scale against 1 %, see below) and the
-stretch goal of 70 uV for the read noise. The insertion delay, the unstarved
+Missed in that run: the smallest fine skew step at ff, 1.32 V, 0 C (64.2 ps
+against 65 ps, see Fine skew), the model's agreement with the transistors at
+typical and slow_cold (2.15 % and 1.44 % of full scale against 1 %, see
+below) and the stretch goal of 70 uV for the read noise. The insertion delay, the unstarved
 share and the current of the fine-skew path come from the skew bench's
 separate prints at each corner.
 
 With device mismatch (eight fixed-seed samples at typical, schematic), the
-smallest fine skew step lies between 72.1 ps and 85.9 ps, the largest
-between 97.2 ps and 114.0 ps and the range between 2677 ps and 2953 ps, all
+smallest fine skew step lies between 68.2 ps and 81.0 ps, the largest
+between 94.3 ps and 108.0 ps and the range between 2568 ps and 2800 ps, all
 within their limits. The offset after auto-zero, referred to INT, has a
 sigma of 0.025 mV over the same eight samples (reported only).
 
@@ -438,38 +455,46 @@ Each stage of the delay line discharges its node from VDDL to the trip of a
 balanced restoring inverter, which sits at 0.51 to 0.52 of VDDL at every
 corner, with the current of the VBN_DL mirror. The node holds a 2.35 fF MIM
 capacitor beside the gates and drains on it. The starved ramp is only part of
-each step, because switch turn-on and the restoring inverter take 53 ps of it
-at typical (an unstarved share of 0.610), so the step follows the inverters'
+each step, because switch turn-on and the restoring inverter take 56 ps of it
+at typical (an unstarved share of 0.668), so the step follows the inverters'
 speed, which moves with process and supply far more than with temperature.
-The VBN_DL diode has four 0.325 um fingers at 0.35 um against the line's
-0.7 um by 0.5 um starving fingers. Its current therefore falls by only 8 %
-(ff) to 14 % (ss) from 0 C to 85 C and runs about a fifth higher at ss than
-at ff (DC runs of the mirror with a starving device's drain at 0.15 V, not
-in CI), which takes up part of the inverters' spread.
+The VBN_DL diode has four 0.5 um by 0.2 um fingers against the line's
+0.7 um by 0.5 um starving fingers, and gives 25 % (ff) to 30 % (ss) more
+current at 0 C than at 85 C (DC runs of the mirror, not in CI). At the three
+corners, which pair slow with cold and fast with hot, that cancels part of
+the process's spread; at ff, 1.32 V, 0 C and ss, 1.08 V, 85 C it adds to it.
 
 The step is shortest at ff, 1.32 V, 0 C and longest at ss, 1.08 V, 85 C,
-two crossings that the CI run checks with rows of their own. There the
-steps lie between 69.0 ps and 73.1 ps (range 2199 ps) and between 114.6 ps
-and 121.1 ps (range 3633 ps), and at the three corners between 69.2 ps and
-120.3 ps. The other crossings are in doc/crossings.rst. Every step meets the
-specification's 65 ps to 130 ps, though not the 72 ps to 118 ps aimed at, and
+two crossings that the CI run checks with rows of their own. **The fine skew
+step fails at ff, 1.32 V, 0 C:** its smallest step is 64.2 ps against the
+specification's 65 ps minimum. The steps there lie between 64.2 ps and
+67.0 ps, every code is monotonic, and the range of 2013 ps still covers one
+clock period. The miss is listed as open. At ss, 1.08 V, 85 C the steps lie
+between 117.5 ps and 123.1 ps (range 3713 ps), and at the three corners
+between 69.8 ps and 116.2 ps. The other crossings are in doc/crossings.rst.
+Every other step meets the specification's 65 ps to 130 ps. Over the corners
+and crossings the steps spread wider than the 72 ps to 118 ps aimed at, and
 the clock-locked starving current of the plan's fallback is not built.
 
-The line and the tap mux run on VDDL with the sequencer. The header is 800 um
-wide and VDDL holds 40 pF, so neither the line's own edges nor the
-sequencer's clock edges move the rail much while an edge passes, and every
-code meets nearly the same VDDL. In the CI run's skew bench VDDD stands
-6.0 mV to 7.8 mV above VDDL on average and 14.7 mV to 25.5 mV at the
-sequencer's clock edges, over the corners and both crossings. The release
-edge uses VBN_DL alone. VBP_DL starves only the gate-end edge, and its diode
-sits on VDDD. The fine-skew path draws 4.0 uA at typical, 4.1 uA at
-slow_cold and 6.1 uA at fast_hot with one window per microsecond.
+The skew bench gives every code the sequencer's conditions: FINE is set 6 ns
+before the release, RST stays low for 12 ns, so that the released edge has
+left the line before the rising one follows, and the releases lie 24 ns
+apart, so that every code, code 0 included, meets the line and VDDL in the
+same state. It runs at reltol 1e-4 with a time step of at most 20 ps.
+
+The line and the tap mux run on VDDL with the sequencer, behind a 200 um
+header with 20 pF on VDDL. In the CI run's skew bench VDDD stands 13.0 mV to
+17.2 mV above VDDL on average and 33.1 mV to 54.1 mV at VDDL's lowest, over
+the corners and both crossings. The release edge uses VBN_DL alone. VBP_DL
+starves only the gate-end edge, and its diode sits on VDDD. The fine-skew
+path draws 4.2 uA at typical, 3.8 uA at slow_cold and 6.5 uA at fast_hot with
+one window per microsecond.
 
 The step falls slowly as IREF rises. Skew bench runs at typical with IREF
-changed by hand in the deck gave a mean step of 91.39 ps at 9 uA and
-84.64 ps at 11 uA, against 87.78 ps at 10 uA in the CI run (-3.4 ps per uA,
-a relative sensitivity of -0.38), with steps of 89.28 ps to 95.95 ps and
-82.55 ps to 86.79 ps at the two ends (signoff sim on the schematic, not in
+changed by hand in the deck gave a mean step of 87.24 ps at 9 uA and
+82.51 ps at 11 uA, against 84.70 ps at 10 uA in the CI run (-2.4 ps per uA,
+a relative sensitivity of -0.28), with steps of 85.75 ps to 90.85 ps and
+80.95 ps to 85.69 ps at the two ends (signoff sim on the schematic, not in
 CI).
 
 Sequencer
@@ -517,52 +542,52 @@ other block from its schematic).
      - Difference (mV, % FS)
    * - typical
      - 3, 0
-     - 2.82
+     - 2.83
      - 487.5
      - 488.3
      - -0.8 (0.20 %)
    * - typical
-     - 1, 24
-     - 0.88
-     - 592.1
-     - 601.0
-     - -8.9 (2.22 %)
+     - 2, 1
+     - 0.91
+     - 587.3
+     - 595.9
+     - -8.6 (2.15 %)
    * - typical
-     - 1, 30
-     - 1.40
-     - 521.2
-     - 523.5
-     - -2.4 (0.59 %)
+     - 2, 7
+     - 1.41
+     - 520.4
+     - 522.2
+     - -1.8 (0.45 %)
    * - typical
      - 17, 0
-     - 30.82
+     - 30.83
      - 331.9
      - 331.8
      - +0.1 (0.03 %)
    * - slow_cold
      - 3, 0
-     - 3.32
-     - 468.1
-     - 468.8
+     - 3.33
+     - 468.0
+     - 468.7
      - -0.7 (0.17 %)
    * - slow_cold
      - 1, 14
-     - 0.90
-     - 583.1
-     - 587.3
-     - -4.2 (1.05 %)
+     - 0.88
+     - 586.7
+     - 589.1
+     - -2.3 (0.58 %)
    * - slow_cold
-     - 2, 1
-     - 1.44
-     - 504.5
-     - 511.4
-     - -7.0 (1.74 %)
+     - 1, 19
+     - 1.43
+     - 504.8
+     - 510.5
+     - -5.7 (1.44 %)
    * - slow_cold
      - 17, 0
-     - 31.32
+     - 31.33
      - 328.8
-     - 328.7
-     - +0.1 (0.02 %)
+     - 328.6
+     - +0.1 (0.03 %)
    * - fast_hot
      - 3, 0
      - 2.58
@@ -573,45 +598,42 @@ other block from its schematic).
      - 2, 4
      - 0.86
      - 623.4
-     - 626.0
-     - -2.5 (0.63 %)
+     - 624.8
+     - -1.3 (0.34 %)
    * - fast_hot
      - 2, 11
      - 1.35
-     - 545.1
-     - 544.0
+     - 545.3
+     - 544.2
      - +1.1 (0.28 %)
    * - fast_hot
      - 17, 0
      - 30.58
      - 335.0
      - 334.8
-     - +0.2 (0.05 %)
+     - +0.2 (0.06 %)
 
 The table gives the held output over the model bench's skew sweep in the CI
 run: one point down the decay at COARSE 3, one with the release just before
 the laser's fall, one just after it, and one late in the decay at COARSE 17.
 Down the decay the model follows the transistors within 0.2 % of full scale
 at every corner. Near the edge the held output moves by about 0.17 mV a
-picosecond under the laser's 1 mA, and the model holds 8.9 mV less than the
-transistors at typical just before the edge and 7.0 mV less at slow_cold
+picosecond under the laser's 1 mA, and the model holds 8.6 mV less than the
+transistors at typical just before the edge and 5.7 mV less at slow_cold
 just after it, so the model's agreement is met at fast_hot only and listed
-as open. Which COARSE and FINE pair the sweep picks near the edge depends on
-the fine delays at the corner, and at slow_cold the model's deficit at
-COARSE 2 FINE 1 is larger than at COARSE 1 FINE 19 for the same skew. The
-reset switch's switch-off instant agrees between the edge run and the
+as open. The reset switch's switch-off instant agrees between the edge run and the
 transistor sweep within 0.3 ps at every corner, so the release instant does
 not explain the difference.
 
 The transistor sweep co-simulates the sequencer, and, as in every
 co-simulated run, its record passes the edge audit: each window is 500
 cycles long and every edge lands on the cycle that the RTL gives it. The
-sweep logged 9, 8 and 8 of d_cosim's "XSPICE time is behind vtime"
+sweep logged 13, 11 and 7 of d_cosim's "XSPICE time is behind vtime"
 warnings at typical, slow_cold and fast_hot with no edge out of place.
 
 The lifetime bench runs the model with read noise at each corner, averages
 eight skew sweeps and fits the 15 ns decay log-linearly. In the CI run it
-recovers the lifetime within 0.025 %, 0.017 % and 0.016 % at typical,
+recovers the lifetime within 0.023 %, 0.003 % and 0.016 % at typical,
 slow_cold and fast_hot. The longer run of ``make lifetime`` at typical (doc/lifetime.rst)
 recovered lifetimes from 2 ns to 30 ns at three signal levels within 1 %,
 on the model as it stood before its release instant and interval

@@ -355,11 +355,12 @@ and the changed plan worked through the change (E1 to E6).
      - Each stage discharges its node and a MIM capacitor from VDDL to the
        half-VDDL trip of a balanced restoring inverter with a current from
        the VBN_DL mirror, behind switches wide enough that the starving
-       device sets the current. The unstarved share still reads 0.605 at
-       typical (skew bench, schematic, CI run of 439c7ca), not 0.25, because switch turn-on and the restoring inverter
-       take 55 ps to 65 ps of each step in this kit. The steps now meet
-       65 ps to 130 ps at every corner and crossing but not the 72 ps to
-       118 ps aimed at, which is listed as open.
+       device sets the current. The unstarved share still reads 0.668 at
+       typical (skew bench, schematic, CI run of d9364f5), not 0.25, because
+       switch turn-on and the restoring inverter take about 56 ps of each
+       step in this kit. The steps meet 65 ps to 130 ps at every corner and
+       crossing but ff, 1.32 V, 0 C (64.2 ps), and spread wider than the
+       72 ps to 118 ps aimed at; both are listed as open.
      - skew bench at every corner and over 8 mismatch samples,
        make crossings
    * - E1
@@ -402,7 +403,7 @@ and the changed plan worked through the change (E1 to E6).
      - moderate
      - One limit, 0.25 or less at typical.
      - skew bench, which prints the unstarved share at each
-       corner (0.610 at typical in the CI run of 6905f19, above the limit,
+       corner (0.668 at typical in the CI run of d9364f5, above the limit,
        listed as open)
    * - E6
      - With the fallback built, a five-trial approximation in the wake count

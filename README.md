@@ -49,24 +49,25 @@ listed in `signoff/pending`.
 | read noise, stretch | 70 uV max | 72.3 uV | 74.2 uV (fast_hot) | extracted, .noise estimate | stretch, missed |
 | INL at the hold instant | 0.2 % FS max | 0.037 % | 0.085 % (fast_hot) | extracted | met |
 | gate-edge time constant | 500 ps max | 286 ps | 324 ps (fast_hot) | extracted | met |
-| fine skew, smallest step | 65 ps min | 84.9 ps | 69.2 ps (fast_hot) | schematic | met |
-| fine skew, largest step | 130 ps max | 91.5 ps | 120.3 ps (slow_cold) | schematic | met |
-| fine skew range | 2000 ps min | 2721 ps | 2232 ps (fast_hot) | schematic | met |
-| fine skew at ff, 1.32 V, 0 C: smallest step, largest step, range | 65 ps min, 130 ps max, 2000 ps min | | 69.0 ps, 73.1 ps, 2199 ps | schematic | met |
-| fine skew at ss, 1.08 V, 85 C: smallest step, largest step, range | 65 ps min, 130 ps max, 2000 ps min | | 114.6 ps, 121.1 ps, 3633 ps | schematic | met |
-| smallest step, 8 mismatch samples | 65 ps min | 72.1 ps | | schematic | met |
-| largest step, 8 mismatch samples | 130 ps max | 114.0 ps | | schematic | met |
-| range, 8 mismatch samples | 2000 ps min | 2677 ps | | schematic | met |
-| wake-up to a settled first sample, COARSE 127 | 2 us max | 1.735 us | 1.771 us (slow_cold) | extracted | met |
-| power-down current, fast_hot, CLK stopped, VDDA, VDDD and IREF (VCM and VREF not included) | 2 uA max | | 0.609 uA | extracted, sequencer as standard cells | met |
+| fine skew, smallest step | 65 ps min | 83.4 ps | 69.8 ps (fast_hot) | schematic | met |
+| fine skew, largest step | 130 ps max | 88.5 ps | 116.2 ps (slow_cold) | schematic | met |
+| fine skew range | 2000 ps min | 2626 ps | 2188 ps (fast_hot) | schematic | met |
+| fine skew at ff, 1.32 V, 0 C: smallest step | 65 ps min | | 64.2 ps | schematic | **fails**, listed as open |
+| fine skew at ff, 1.32 V, 0 C: largest step, range | 130 ps max, 2000 ps min | | 67.0 ps, 2013 ps | schematic | met |
+| fine skew at ss, 1.08 V, 85 C: smallest step, largest step, range | 65 ps min, 130 ps max, 2000 ps min | | 117.5 ps, 123.1 ps, 3713 ps | schematic | met |
+| smallest step, 8 mismatch samples | 65 ps min | 68.2 ps | | schematic | met |
+| largest step, 8 mismatch samples | 130 ps max | 108.0 ps | | schematic | met |
+| range, 8 mismatch samples | 2000 ps min | 2568 ps | | schematic | met |
+| wake-up to a settled first sample, COARSE 127 | 2 us max | 1.719 us | 1.745 us (slow_cold) | extracted | met |
+| power-down current, fast_hot, CLK stopped, VDDA, VDDD and IREF (VCM and VREF not included) | 2 uA max | | 0.461 uA | extracted, sequencer as standard cells | met |
 | active current, typical | 0.7 mA max | 0.487 mA | | extracted, routed sequencer in OpenSTA | met |
-| lifetime from the whole channel, typical | 2 % max | 0.177 % | | extracted | met |
-| lifetime from the whole channel | 3 % max | 0.177 % | 0.320 % (fast_hot) | extracted | met |
+| lifetime from the whole channel, typical | 2 % max | 0.184 % | | extracted | met |
+| lifetime from the whole channel | 3 % max | 0.184 % | 0.314 % (fast_hot) | extracted | met |
 | amplifier phase margin | 60 deg min | 74.6 deg | 68.4 deg (slow_cold) | extracted | met |
 | bias start-up, bias cell with the amplifier (delay line and tap mux not connected) | 5 us max | 1.01 us | 1.09 us (slow_cold) | extracted | met |
 | offset after auto-zero, sigma | reported | 0.025 mV | | extracted, 8 samples | reported |
-| model against transistors | 1 % FS max | 2.221 % | 2.221 % (typical) | model and extracted | missed at typical and slow_cold |
-| lifetime from the model, stretch | 5 % max | 0.025 % | 0.025 % (typical) | model | stretch, met |
+| model against transistors | 1 % FS max | 2.149 % | 2.149 % (typical) | model and extracted | missed at typical and slow_cold |
+| lifetime from the model, stretch | 5 % max | 0.023 % | 0.023 % (typical) | model | stretch, met |
 | sequencer testbench failures | 0 | 0 | | RTL and model in Icarus | met |
 | unknown outputs after reset | 0 | 0 | | RTL in Icarus | met |
 | setup slack, slow and fast, 5 % derate | 0 ns min | | 0.483 ns (slow) | routed sequencer | met |
@@ -75,15 +76,18 @@ listed in `signoff/pending`.
 
 The amplifier's own configuration, `signoff/amplifier.toml`, ends SIGNOFF PASS
 in the same run: zero DRC errors, an LVS match, extraction, its LEF, and its
-phase margin at every corner. signoff/isslume.toml ends SIGNOFF OPEN, with the
-model's agreement (2.221 % of full scale at typical, 1.743 % at slow_cold and
-0.629 % at fast_hot) as its only failed row, and its four planted faults
-caught. Every co-simulated run passed its edge audit at every corner, with 2
-to 9 d_cosim warnings a run. The active current is 267.3 uA of analog
+phase margin at every corner. signoff/isslume.toml ends SIGNOFF OPEN, with
+two failed rows, both listed in signoff/pending: the model's agreement
+(2.149 % of full scale at typical, 1.435 % at slow_cold and 0.336 % at
+fast_hot) and the smallest fine skew step at ff, 1.32 V, 0 C, which fails
+at 64.2 ps against 65 ps. Its four planted faults are caught. Every
+co-simulated run passed its edge audit at every corner, with 2 to 13 d_cosim
+warnings a run. The active current is 267.2 uA of analog
 blocks and output stages from a transistor run of two windows and 220.1 uA
 of sequencer logic from OpenSTA on the routed netlist with its extracted
-parasitics. These figures come from the CI run of commit 6905f19; the commits
-after it change only documents, the plots and the text of signoff/pending.
+parasitics. These figures come from the CI run of commit d9364f5; the commits
+after it change only documents, the plots, a comment in the skew bench and
+the text of signoff/pending.
 The model's
 agreement is given point by point in the datasheet, the crossings are in
 doc/crossings.rst, and the long lifetime run on the model is in
@@ -159,38 +163,41 @@ the open items.
 
 ## CI time
 
-The `.ci/run` on a clean clone of commit 6905f19 took 48.4 minutes of wall
-time and 309 CPU minutes (user and system time of the whole run) on 8 cores,
+The `.ci/run` on a clean clone of commit d9364f5 took 47.4 minutes of wall
+time and 263 CPU minutes (user and system time of the whole run) on 8 cores,
 over the 30 minutes and 200 CPU minutes that CI aims at, which is listed in
-signoff/pending. On a machine with 2 cores the same run would take well over
-two hours. The table gives, for each bench, the wall time of its runs in that
+signoff/pending. On a machine with 2 cores the same run would take over two
+hours. The table gives, for each bench, the wall time of its runs in that
 `signoff run`, summed over the runs and taken from the first and last files
 of each run folder, and for the benches that print ngspice's own accounting
-the elapsed time of every ngspice process, summed. The machine ran with a
-load average of 7 to 14 for most of the run, so the wall times overstate
-the CPU time of a quiet run.
+the elapsed time of every ngspice process, summed. In its first half hour up
+to four runs of the skew deck outside CI ran beside it (load average up to
+10), so the skew bench's wall times overstate the CPU time of a quiet run.
 
 | Bench | Runs | Wall minutes, all runs | ngspice minutes, every process |
 |---|---|---|---|
-| skew | 3 corners, ff at 0 C, ss at 85 C and 8 mismatch samples | 135.7 | |
-| wake | 3 corners, 3 cases each side by side | 41.1 | 111.1 |
-| model | 3 corners, block runs beside the transistor sweep | 28.8 | 21.0 (the transistor sweeps) |
-| channel | 3 corners | 28.4 | 28.3 |
-| lifetime | 3 corners, block runs side by side | 18.1 | |
-| inl | 3 corners | 10.7 | |
-| active | typical, with OpenSTA on the routed sequencer | 9.8 | 9.7 |
-| gate_edge | 3 corners | 8.9 | |
-| flow | one run of the stock OpenROAD flow | 3.1 | |
-| offset | 8 mismatch samples | 2.6 | |
-| powerdown | fast_hot | 2.5 | |
-| stability, noise, startup | 3 corners each | 3.9 | |
+| skew | 3 corners, ff at 0 C, ss at 85 C and 8 mismatch samples | 228.7 | |
+| wake | 3 corners, 3 cases each side by side | 14.8 | 40.0 |
+| model | 3 corners, block runs beside the transistor sweep | 11.6 | 9.2 (the transistor sweeps) |
+| channel | 3 corners | 10.4 | 10.4 |
+| inl | 3 corners | 5.6 | |
+| lifetime | 3 corners, block runs side by side | 4.8 | |
+| gate_edge | 3 corners | 4.2 | |
+| active | typical, with OpenSTA on the routed sequencer | 3.0 | 3.0 |
+| flow | one run of the stock OpenROAD flow | 1.1 | |
+| offset | 8 mismatch samples | 0.9 | |
+| powerdown | fast_hot | 0.9 | |
+| stability, noise, startup | 3 corners each | 1.3 | |
 | seq, seq_reset | one each | under 0.1 | |
 
 The build before it (netlists, layout, the sequencer's d_cosim images,
-synthesis and one run of the flow for the active current) and the Tcl tests
-took about 2 minutes, the amplifier's configuration (drc, lvs, pex, lef, its
-stability row and its fault) 1.6 minutes, the rows of signoff/isslume.toml
-40.4 minutes and its four planted faults another 4.2 minutes of wall time.
+synthesis and one run of the flow for the active current), the Tcl tests and
+the amplifier's configuration (drc, lvs, pex, lef, its stability row and its
+fault, 39 s of checks) took about 2 minutes together, the rows of
+signoff/isslume.toml 43.4 minutes and its four planted faults another
+2.1 minutes of wall time. The skew bench's runs are long because each gives
+its 32 codes the sequencer's conditions (24 ns apart, FINE set 6 ns ahead,
+RST low for 12 ns) with a time step of at most 20 ps at reltol 1e-4.
 The benches `typ`, `seq_cosim` and `accuracy` are not run by `signoff run`,
 because no row uses them.
 
