@@ -415,8 +415,8 @@ trapezoidal method at 1e-3 was far worse (steps of 94 ps to 191 ps), so the
 bench stays on gear. With the sequencer's stimulus and the 20 ps step, reltol
 1e-3 moved single steps by 3 ps to 9 ps and read a smallest step of 64.94 ps
 at fast_hot, where 1e-4 reads 69.82 ps and 1e-3 with a 10 ps step 69.69 ps.
-The bench now runs at 1e-4, about 12 to 14 minutes a run with other runs
-beside it, against about 7 at 1e-3.
+The bench now runs at 1e-4, 11 to 14 minutes a run with three to five other
+runs beside it, against about 7 at 1e-3.
 
 Insertion delay near its limit at slow_cold
 -------------------------------------------
@@ -710,7 +710,8 @@ The three corners pair fast transistors with 85 C and slow ones with 0 C, so
 neither end of the step's range was run. The skew bench of the time read a
 smallest step of 64.27 ps at ff, 1.32 V, 0 C and a largest of 135.86 ps at
 ss, 1.08 V, 85 C. The largest step came from the bench's stimulus (next
-note): with the sequencer's stimulus the same circuit reads 123.12 ps there.
+note): with the sequencer's stimulus the same circuit reads 123.12 ps there
+at reltol 1e-4.
 The smallest step is the circuit's. The VBN_DL diode's 0.2 um fingers,
 against the line's 0.5 um, give 25 % (ff) to 30 % (ss) more current at 0 C
 than at 85 C in DC runs of the mirror, and at ff, 1.32 V the inverters are
@@ -753,7 +754,8 @@ line. On the sequencer a window lasts 500 cycles, FINE is loaded well before
 the release and RST stays low for 100 cycles. The bench now gives every code
 a 24 ns slot, holds RST low for 12 ns, sets FINE 6 ns before the release and
 holds the time step to 20 ps. On the same circuit the largest step at ss,
-1.08 V, 85 C fell from 135.86 ps to 123.12 ps.
+1.08 V, 85 C fell from 135.86 ps to 124.61 ps at the bench's reltol of 1e-3
+and reads 123.12 ps at the 1e-4 that it now uses.
 
 Gate-edge tail fit faster than the photodiode
 ---------------------------------------------
