@@ -120,7 +120,7 @@ C {lab_pin.sym} 20 3370 0 1 {name=l65 lab=ddn}
 C {lab_pin.sym} -20 3400 0 0 {name=l66 lab=VBN_DL}
 C {lab_pin.sym} 20 3430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 20 3400 0 1 {name=l68 lab=VSS}
-T {VBN_DL diode, four 0.5u/0.2u fingers: in a 12-stage run it held the line's starving current within 2 % over the corners, where one finger of the line's own size gave 14 % less at slow_cold than at typical} 60 3360 0 0 0 0.15 0.15 {}
+T {VBN_DL diode, four 0.5u/0.2u fingers: in a 12-stage run it held the line's starving current within 2 % over the corners, where one finger of the line's own size gave 14 % less at slow_cold than at typical; it gives 25 % (ff) to 30 % (ss) more at 0 C than at 85 C, which leaves the step at ff, 1.32 V, 0 C at 64.2 ps (open)} 60 3360 0 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 3600 0 0 {name=MSDN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 1 {name=l69 lab=VBN_DL}
 C {lab_pin.sym} -20 3600 0 0 {name=l70 lab=pdd_b}

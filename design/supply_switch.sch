@@ -50,7 +50,7 @@ C {lab_pin.sym} 20 530 0 1 {name=l23 lab=TIMER}
 C {lab_pin.sym} -20 500 0 0 {name=l24 lab=HDR_G}
 C {lab_pin.sym} 20 470 0 1 {name=l25 lab=VDDL}
 C {lab_pin.sym} 20 500 0 1 {name=l26 lab=VDDD}
-T {weak charger: 47 to 88 ns from release to PARK_N over the corners, against under 10 ns for VDDL to reach 98%} 60 490 0 0 0.2 0.2 {}
+T {weak charger: 49 to 89 ns from release to PARK_N over the corners (wake bench, cold case, CI run of d9364f5), against under 10 ns for VDDL to reach 98%} 60 490 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l27 lab=TIMER}
 C {lab_pin.sym} -20 600 0 0 {name=l28 lab=HDR_G}
